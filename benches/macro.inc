@@ -1,0 +1,32 @@
+* Bench harness of the whole macro, shared by the macro benches (not product).
+* Includes every hand-written level; the tool inlines them and supplies the leaf cells and models.
+* The including deck sets .param P0..P3 (preset bytes of the array), T0..T3 (the bytes it expects at the end),
+* and drives the nodes vpp, clk, rst_n, pd, prog, pa0, pa1, pdin0..pdin7, pwe.
+.include $ROOT/netlist/padsw_core.spice
+.include $ROOT/netlist/padswitch.spice
+.include $ROOT/netlist/readcol.spice
+.include $ROOT/netlist/readpath.spice
+.include $ROOT/netlist/rpsw_seq_cosim.spice
+.include $ROOT/netlist/runpadswitch.spice
+.include $ROOT/benches/otp_array.spice
+
+* Supplies: i(vvdd), i(vvcc) and i(vvpp) are negative while the supply feeds the macro.
+vvdd vdd 0 {vdd}
+vvcc vcc 0 {vcc}
+vvpp vpp vpp_src 0
+vss vss 0 0
+
+xdut vpp vdd vcc vss votp wl0 wl1 wl2 wl3 bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7
++ clk rst_n pd prog pa0 pa1 pdin0 pdin1 pdin2 pdin3 pdin4 pdin5 pdin6 pdin7 pwe
++ trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 trim9 trim10 trim11 trim12 trim13 trim14 trim15
++ trim16 trim17 trim18 trim19 trim20 trim21 trim22 trim23 trim24 trim25 trim26 trim27 trim28 trim29 trim30 trim31
++ ready runpadswitch
+
+* The OTP array: 32 bench cells, preset P0..P3, expected T0..T3; fp counts cells whose state differs from T.
+* A 0 V source reads the rail current into the array.
+vsotp votp votp_arr 0
+xarr votp_arr vdd vss wl0 wl1 wl2 wl3 bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 fp otp_array P0={P0} P1={P1} P2={P2} P3={P3}
++ T0={T0} T1={T1} T2={T2} T3={T3}
+
+* A node at half the core supply, read by the .control scripts as the logic threshold.
+vhalf vcc_half 0 {vcc/2}

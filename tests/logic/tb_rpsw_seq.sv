@@ -1,0 +1,432 @@
+`timescale 1ns/1ps
+// tb_rpsw_seq: self-checking bench of the runpadswitch sequencer (Icarus, -g2012).
+// The column is modelled: the sense node of each bit follows the word line that is high 30 ns later
+// (word-line shifter plus sense time, DR2), and is unknown (x) with no word line or more than one; the
+// latch resolves 2 ns after SAE rises and its output goes unknown 1 ns after SAE falls, so a strobe too
+// early or a staging load too late reads x and fails the pattern check.
+// Prints one line per failed check, then `N passed, N failed` and `bench_failures = N`.
+module tb_rpsw_seq;
+    localparam real TCK   = 50.0;   // 20 MHz
+    localparam real T_SN  = 30.0;   // word line to sense node settled
+    localparam real T_WAKE = 400.0; // target: PD falling to READY at the worst PD phase
+
+    logic        CLK = 1'b0, RST_N = 1'b1, PD = 1'b1, PROG = 1'b0, PWE = 1'b0;
+    logic [1:0]  PA = 2'd0;
+    logic [7:0]  PDIN = 8'd0;
+    logic [7:0]  Q;
+    wire         BIAS_EN, SAE, PROG_EN, READY;
+    wire  [3:0]  WLEN;
+    wire  [7:0]  PGM;
+    wire  [31:0] TRIM;
+
+    rpsw_seq dut (.CLK, .RST_N, .PD, .PROG, .PA, .PDIN, .PWE, .Q,
+                  .BIAS_EN, .WLEN, .SAE, .PGM, .PROG_EN, .TRIM, .READY);
+
+    always #(TCK/2) CLK = ~CLK;        // rising edges at 25, 75, 125 ... ns
+
+    // ------------------------------------------------------------ bookkeeping
+    int n_pass = 0, n_fail = 0;
+    task automatic check(input bit ok, input string what);
+        if (ok) n_pass++;
+        else begin
+            n_fail++;
+            $display("FAIL at %0.1f ns: %s", $realtime, what);
+        end
+    endtask
+
+    // ------------------------------------------------------------ column and sense-latch model
+    logic [31:0] pat = 32'h0;         // the programmed pattern as the array holds it
+    logic [3:0]  wl_d = 4'd0;         // word lines as the sense nodes see them
+    always @(WLEN) wl_d <= #(T_SN) WLEN;   // transport delay: every change arrives
+    function automatic logic [7:0] sn_of(input logic [3:0] w, input logic [31:0] p);
+        case (w)
+            4'b0001: sn_of = p[7:0];
+            4'b0010: sn_of = p[15:8];
+            4'b0100: sn_of = p[23:16];
+            4'b1000: sn_of = p[31:24];
+            default: sn_of = 8'bx;
+        endcase
+    endfunction
+    initial Q = 8'bx;
+    always @(posedge SAE) begin : latch_model
+        logic [7:0] s;
+        s = sn_of(wl_d, pat);
+        Q <= #2 s;
+    end
+    always @(negedge SAE) Q <= #1 8'bx;
+
+    // ------------------------------------------------------------ monitors (sampled every ns, off the edges)
+    // 0 WLEN more than one-hot         1 PGM without PROG_EN          2 bias, strobe or read WL during PROG_EN
+    // 3 read WL or strobe without bias 4 PROG_EN < 2 cycles after read path off
+    // 5 read path on < 2 cycles after PROG_EN fell                    6 SAE pulse not half a cycle
+    // 7 gated-clock pulse not half a cycle                            8 TRIM torn (neither 0 nor the pattern)
+    // 9 READY high with TRIM not the pattern     10 new read step after PD synchronised high
+    localparam int NMON = 11;
+    int mon[NMON];
+    string mon_name[NMON] = '{"WLEN one-hot", "PGM only in program mode", "read path off in program mode",
+                              "no strobe or read WL without bias", "PROG_EN >= 2 cycles after read path off",
+                              "read path off >= 2 cycles after PROG_EN falls", "SAE pulse = half cycle",
+                              "gated clock pulses whole", "TRIM whole old or whole new",
+                              "READY only with the pattern in TRIM", "no new read step after PD high"};
+    task automatic flag(input int k, input string what);
+        if (mon[k] < 3) $display("MONITOR at %0.1f ns: %s", $realtime, what);
+        mon[k]++;
+    endtask
+
+    real t_rp_on = -1e9, t_pe_fall = -1e9, t_pe_rise_delta = -1.0;
+    logic prog_en_q = 1'b0;
+    initial begin
+        #0.5;
+        forever begin
+            logic rp;
+            rp = BIAS_EN | SAE | ((|WLEN) & ~PROG_EN);
+            if (RST_N) begin
+                if ((WLEN & (WLEN - 4'd1)) != 4'd0) flag(0, $sformatf("WLEN = %b", WLEN));
+                if (PGM != 8'd0 && !PROG_EN) flag(1, "PGM set without PROG_EN");
+                if (PROG_EN && (BIAS_EN || SAE)) flag(2, "BIAS_EN or SAE during PROG_EN");
+                if (!PROG_EN && ((|WLEN) || SAE) && !BIAS_EN) flag(3, "WLEN or SAE with BIAS_EN low");
+                if (PROG_EN && !prog_en_q) begin
+                    t_pe_rise_delta = $realtime - t_rp_on;
+                    if (t_pe_rise_delta < 2*TCK - 0.01)
+                        flag(4, $sformatf("PROG_EN %0.1f ns after read path off", t_pe_rise_delta));
+                end
+                if (!PROG_EN && prog_en_q) t_pe_fall = $realtime;
+                if (rp && !PROG_EN && ($realtime - t_pe_fall) < 2*TCK - 1.01)
+                    flag(5, $sformatf("read path on %0.1f ns after PROG_EN fell", $realtime - t_pe_fall));
+                if (READY && TRIM !== pat) flag(9, $sformatf("READY with TRIM %h, pattern %h", TRIM, pat));
+            end
+            if (rp) t_rp_on = $realtime;
+            prog_en_q = PROG_EN;
+            #1;
+        end
+    end
+
+    real t_sae_r = 0.0, t_gclk_r = 0.0;
+    always @(posedge SAE) t_sae_r = $realtime;
+    always @(negedge SAE)
+        if (RST_N && ($realtime - t_sae_r < TCK/2 - 0.01 || $realtime - t_sae_r > TCK/2 + 0.01))
+            flag(6, $sformatf("SAE high %0.2f ns", $realtime - t_sae_r));
+    int gcnt = 0;
+    always @(posedge dut.gclk) begin t_gclk_r = $realtime; gcnt++; end
+    always @(negedge dut.gclk)
+        if ($realtime - t_gclk_r < TCK/2 - 0.01 || $realtime - t_gclk_r > TCK/2 + 0.01)
+            flag(7, $sformatf("gated clock high %0.2f ns", $realtime - t_gclk_r));
+    // 10: no new read word line or strobe at an edge where PD was high two edges before (abort, DR4)
+    logic [1:0] pd_at_edge = 2'b00;             // PD just before the last two rising edges
+    always @(posedge CLK) begin : abort_monitor
+        logic [3:0] w0;
+        logic s0, abort_due;
+        abort_due = pd_at_edge[1] && RST_N;     // PD high at edge k-2: the sequencer sees it now
+        pd_at_edge = {pd_at_edge[0], PD};
+        w0 = WLEN; s0 = SAE;
+        #1;
+        if (abort_due && !PROG_EN && (((WLEN & ~w0) != 4'd0) || (SAE && !s0)))
+            flag(10, $sformatf("WLEN %b SAE %b raised after PD was synchronised high", WLEN, SAE));
+    end
+    always @(TRIM) begin
+        #0;
+        if (TRIM !== 32'd0 && TRIM !== pat) flag(8, $sformatf("TRIM = %h, pattern %h", TRIM, pat));
+    end
+
+    // ------------------------------------------------------------ helpers
+    task automatic cycles(input int n);
+        repeat (n) @(posedge CLK);
+    endtask
+
+    // Reset at a given offset after a rising edge, 3 cycles long, with PD as given.
+    task automatic do_reset(input logic pd_level, input logic [31:0] newpat);
+        @(posedge CLK); #7;
+        PD = pd_level; PROG = 1'b0; PWE = 1'b0;
+        RST_N = 1'b0;
+        pat = newpat;                             // the array may hold anything across a reset
+        #0.1;
+        check(READY === 1'b0 && TRIM === 32'd0 && WLEN === 4'd0 && SAE === 1'b0 && PGM === 8'd0
+              && PROG_EN === 1'b0, "reset clears the outputs at once");
+        cycles(3); #11;
+        RST_N = 1'b1;
+    endtask
+
+    // Wait for READY up to tmax ns; returns the time taken (or a large number).
+    task automatic wait_ready(input real tmax, output real dt);
+        real t0;
+        t0 = $realtime;
+        dt = 1e9;
+        if (READY !== 1'b1)
+            fork
+                wait (READY === 1'b1);
+                #(tmax);
+            join_any
+        disable fork;
+        if (READY === 1'b1) dt = $realtime - t0;
+    endtask
+
+    task automatic wait_prog_en(input logic level, input real tmax, output bit ok);
+        real t0;
+        t0 = $realtime;
+        if (PROG_EN !== level)
+            fork
+                wait (PROG_EN === level);
+                #(tmax);
+            join_any
+        disable fork;
+        ok = (PROG_EN === level);
+    endtask
+
+    // Outputs of an idle power-down (PROG low)
+    task automatic check_pd_outputs(input string where);
+        check(BIAS_EN === 1'b0 && WLEN === 4'd0 && SAE === 1'b0 && PGM === 8'd0 && PROG_EN === 1'b0
+              && READY !== 1'bx && ^TRIM !== 1'bx, {"power-down outputs defined and off: ", where});
+    endtask
+
+    // Whole program-mode cycle with PD high: enter, write newpat (as the array would hold it), leave.
+    task automatic prog_cycle(input logic [31:0] newpat);
+        bit ok;
+        @(negedge CLK); #3; PROG = 1'b1;
+        wait_prog_en(1'b1, 10*TCK, ok);
+        check(ok, "PROG_EN rises in a program cycle");
+        check(READY === 1'b0, "READY cleared as PROG_EN rises");
+        pat = newpat;
+        cycles(3);
+        @(negedge CLK); #2; PROG = 1'b0;
+        wait_prog_en(1'b0, 10*TCK, ok);
+        check(ok, "PROG_EN falls after PROG");
+        cycles(4);
+    endtask
+
+    // ------------------------------------------------------------ test cases
+    real dt, wmax;
+    bit ok;
+    int g0;
+    int seed = 20261222;              // fixed seed
+    logic [31:0] pA, pB, trim_before;
+    logic [7:0] d;
+
+    initial begin
+        foreach (mon[k]) mon[k] = 0;
+        #1; RST_N = 1'b0;
+        #29; RST_N = 1'b1;
+        cycles(4);
+
+        // ---- 1. wake at several PD phases (reset with PD high before each)
+        $display("-- wake at PD phases");
+        pat = 32'hA55A0FF0;
+        wmax = 0.0;
+        for (int ph = 0; ph < 11; ph++) begin
+            real off;
+            off = (ph == 0) ? 0.3 : (ph == 10) ? 49.7 : 5.0*ph;
+            do_reset(1'b1, pat);
+            cycles(4);
+            check_pd_outputs("after reset with PD high");
+            @(posedge CLK); #(off);
+            PD = 1'b0;
+            #0.1;
+            check(BIAS_EN === 1'b1, "BIAS_EN follows PD low asynchronously");
+            wait_ready(600.0, dt);
+            if (dt > wmax) wmax = dt;
+            check(dt <= T_WAKE, $sformatf("wake %0.1f ns <= %0.0f ns at PD %0.1f ns after a rising edge",
+                                          dt, T_WAKE, off));
+            check(TRIM === pat, $sformatf("pattern read: TRIM %h, expected %h", TRIM, pat));
+            cycles(2);
+            check(BIAS_EN === 1'b1 && WLEN === 4'd0 && SAE === 1'b0, "awake and idle after the read");
+        end
+        $display("   worst wake time over PD phases: %0.1f ns", wmax);
+
+        // ---- 2. patterns read back from the column model
+        $display("-- patterns");
+        for (int n = 0; n < 6; n++) begin
+            case (n)
+                0: pA = 32'hFFFFFFFF;
+                1: pA = 32'h00000000;
+                2: pA = 32'h0123ABCD;
+                default: pA = $urandom(seed);
+            endcase
+            do_reset(1'b0, pA);                            // reset with PD already low: the read starts (DR9)
+            wait_ready(600.0, dt);
+            check(dt <= T_WAKE && TRIM === pat,
+                  $sformatf("pattern %h read in %0.1f ns (TRIM %h)", pat, dt, TRIM));
+            // PD high, then low again: data stay valid, no new read
+            @(negedge CLK); PD = 1'b1;
+            cycles(6);
+            check_pd_outputs("PD high after a read");
+            check(READY === 1'b1 && TRIM === pat, "TRIM and READY hold in power-down");
+            g0 = gcnt; cycles(10);
+            check(gcnt == g0, "clock gated in idle power-down (valid data)");
+            @(negedge CLK); #4; PD = 1'b0;
+            cycles(12);
+            check(READY === 1'b1 && TRIM === pat && WLEN === 4'd0, "no re-read while the data are valid");
+        end
+
+        // ---- 3. PD raised in every cycle of a read: TRIM whole old or whole new
+        $display("-- PD raised in every cycle of a read");
+        pA = 32'hA55A0FF0; pB = 32'h3CC3F00F;
+        for (int c = 0; c < 11; c++) begin
+            for (int h = 0; h < 2; h++) begin          // PD raised early (10 ns) or late (40 ns) in the cycle
+                do_reset(1'b0, pA);
+                wait_ready(600.0, dt);
+                check(TRIM === pA, "old word read");
+                @(negedge CLK); PD = 1'b1;
+                cycles(4);
+                prog_cycle(pB);                       // the array now holds the new word, READY is low
+                check(TRIM === pA && READY === 1'b0, "old word held, READY low after program mode");
+                @(posedge CLK); #5; PD = 1'b0;
+                cycles(c); #(h ? 40.0 : 10.0);
+                PD = 1'b1;
+                cycles(3); #1;                        // synchroniser (2 edges), abort at the third
+                check(BIAS_EN === 1'b0 && WLEN === 4'd0 && SAE === 1'b0,
+                      $sformatf("cycle %0d: read aborted by the third edge after PD high", c));
+                cycles(5);
+                check(TRIM === pA || TRIM === pB, $sformatf("cycle %0d: TRIM %h whole", c, TRIM));
+                check((TRIM === pB) == (READY === 1'b1), $sformatf("cycle %0d: READY only with the new word", c));
+                check_pd_outputs($sformatf("after PD raised in cycle %0d", c));
+                g0 = gcnt; cycles(6);
+                check(gcnt == g0, "clock gated after the abort");
+                @(posedge CLK); #20; PD = 1'b0;
+                wait_ready(600.0, dt);
+                check(dt <= T_WAKE && TRIM === pB, $sformatf("re-wake reads the new word in %0.1f ns", dt));
+                @(negedge CLK); PD = 1'b1;
+                cycles(4);
+            end
+        end
+
+        // ---- 4. reset mid-read with PD low (DR9)
+        $display("-- reset mid-read with PD low");
+        for (int c = 0; c < 12; c++) begin
+            do_reset(1'b1, 32'h5AA5C33C);
+            cycles(3);
+            @(posedge CLK); #15; PD = 1'b0;
+            cycles(c); #30;
+            RST_N = 1'b0;
+            #0.1;
+            check(READY === 1'b0 && WLEN === 4'd0 && SAE === 1'b0, "reset drops READY, WLEN, SAE");
+            #60; RST_N = 1'b1;
+            wait_ready(600.0, dt);
+            check(dt <= T_WAKE && TRIM === pat,
+                  $sformatf("reset in cycle %0d: READY %0.1f ns after release, TRIM %h", c, dt, TRIM));
+        end
+
+        // ---- 5. program entry and exit order (DR8)
+        $display("-- program entry and exit");
+        do_reset(1'b1, 32'h0F0F1234);
+        cycles(4);
+        // a. PROG high while reading with PD low: no PROG_EN; PD raised mid-read: PROG_EN exactly 2 cycles
+        //    after the read path is off
+        @(posedge CLK); #5; PD = 1'b0;
+        cycles(2); #5; PROG = 1'b1;
+        cycles(2); #10;
+        check(PROG_EN === 1'b0, "no PROG_EN with PD low");
+        PD = 1'b1;                                    // abort of the read in progress
+        wait_prog_en(1'b1, 20*TCK, ok);
+        check(ok, "PROG_EN rises after PD high with PROG high");
+        #1;                                           // let the sampling monitor see it
+        check(t_pe_rise_delta > 2*TCK - 0.01 && t_pe_rise_delta < 2*TCK + 1.01,
+              $sformatf("PROG_EN %0.1f ns (2 cycles) after the read path is off", t_pe_rise_delta));
+        check(READY === 1'b0, "READY low in program mode");
+        // b. program-mode WLEN and PGM
+        for (int k = 0; k < 4; k++) begin
+            d = 8'($urandom(seed)) | 8'h01;
+            @(negedge CLK); PA = 2'(k); PDIN = d; PWE = 1'b1;
+            @(posedge CLK); #1;
+            check(WLEN === (4'b0001 << k) && PGM === d, $sformatf("PWE: WLEN %b PGM %h for PA %0d PDIN %h",
+                                                                   WLEN, PGM, k, d));
+            cycles(19); #1;
+            check(WLEN === (4'b0001 << k) && PGM === d, "WLEN and PGM held for the whole pulse");
+            check(BIAS_EN === 1'b0 && SAE === 1'b0, "read path off while programming");
+            @(negedge CLK); PWE = 1'b0;
+            @(posedge CLK); #1;
+            check(WLEN === 4'd0 && PGM === 8'd0, "WLEN and PGM low after PWE");
+        end
+        // c. clock runs in program mode
+        g0 = gcnt; cycles(10); #0.1;
+        check(gcnt - g0 == 10, $sformatf("clock runs while PROG_EN (%0d edges in 10 cycles)", gcnt - g0));
+        // d. PD falls in program mode (PROG still high): PROG_EN falls, read path off 2 cycles more, then
+        //    the new pattern is read (READY low until latched)
+        pat = 32'hC0FFEE11;
+        @(negedge CLK); PDIN = 8'hFF; PA = 2'd2; PWE = 1'b1;  // a pulse under way as PD falls
+        cycles(3);
+        @(posedge CLK); #12; PD = 1'b0;
+        wait_prog_en(1'b0, 10*TCK, ok);
+        check(ok, "PROG_EN falls when PD falls");
+        #0.1;
+        check(WLEN === 4'd0 && PGM === 8'd0, "WLEN and PGM drop with PROG_EN");
+        check(READY === 1'b0 && BIAS_EN === 1'b0, "READY and BIAS_EN low right after program exit");
+        PWE = 1'b0;
+        wait_ready(800.0, dt);
+        check(TRIM === pat, $sformatf("new pattern read after exit with PD low: %h", TRIM));
+        @(negedge CLK); PROG = 1'b0; PD = 1'b1;
+        cycles(8);
+        check_pd_outputs("PD and PROG low after program mode");
+        // e. PROG rising with PD high at idle: PROG_EN after sync plus 2 cycles; clock gate released by PROG
+        g0 = gcnt; cycles(6);
+        check(gcnt == g0, "clock gated before PROG");
+        @(negedge CLK); #7; PROG = 1'b1;
+        @(posedge CLK); #0.1;
+        check(gcnt == g0 + 1, "PROG rising releases the clock at the next edge");
+        wait_prog_en(1'b1, 10*TCK, ok);
+        check(ok, "PROG_EN rises from idle power-down");
+        #1;
+        check(t_pe_rise_delta >= 2*TCK - 0.01, "PROG_EN at least 2 cycles after read path off");
+        check(READY === 1'b0 && TRIM === pat, "READY cleared on PROG_EN, TRIM holds");
+        pat = 32'h13572468;
+        // f. PROG falls with PD high: exit, clock stops after the exit count; then PD low reads the new word
+        @(negedge CLK); PROG = 1'b0;
+        wait_prog_en(1'b0, 10*TCK, ok);
+        check(ok, "PROG_EN falls when PROG falls");
+        cycles(4);
+        g0 = gcnt; cycles(10);
+        check(gcnt == g0, "clock gated after program exit with PD high");
+        check_pd_outputs("after program exit");
+        @(posedge CLK); #33; PD = 1'b0;
+        wait_ready(600.0, dt);
+        check(dt <= T_WAKE && TRIM === pat, $sformatf("new pattern %h in %0.1f ns after exit", TRIM, dt));
+        // g. PWE without program mode does nothing
+        @(negedge CLK); PWE = 1'b1; PDIN = 8'hA5; PA = 2'd1;
+        cycles(4); #1;
+        check(WLEN === 4'd0 && PGM === 8'd0, "PWE ignored without PROG_EN (awake)");
+        @(negedge CLK); PD = 1'b1;
+        cycles(6); #1;
+        check(WLEN === 4'd0 && PGM === 8'd0, "PWE ignored without PROG_EN (power-down)");
+        PWE = 1'b0;
+        // h. PROG pulse too short to enter, with PD high: no PROG_EN, clock stops again
+        @(negedge CLK); PROG = 1'b1; cycles(1); @(negedge CLK); PROG = 1'b0;
+        cycles(8);
+        check(PROG_EN === 1'b0 && READY === 1'b1, "short PROG pulse: no program mode, READY kept");
+        g0 = gcnt; cycles(6);
+        check(gcnt == g0, "clock gated after a short PROG pulse");
+
+        // ---- 6. clock gating: release by PD at every phase
+        $display("-- clock gate release");
+        for (int ph = 1; ph < 50; ph += 6) begin
+            real tpd, tcr;
+            do_reset(1'b1, pat);
+            cycles(5);
+            g0 = gcnt; cycles(4);
+            check(gcnt == g0, "clock gated in idle power-down after reset");
+            @(posedge CLK); #(ph * 1.0);
+            PD = 1'b0; tpd = $realtime;
+            @(posedge CLK); tcr = $realtime;
+            #0.1;
+            check(gcnt == g0 + 1, $sformatf("PD falling %0d ns after an edge: first edge not lost", ph));
+            cycles(3); #0.1;
+            check(gcnt == g0 + 4, $sformatf("clock runs while awake (%0d edges in 4 cycles)", gcnt - g0));
+            wait_ready(600.0, dt);
+            @(negedge CLK); PD = 1'b1;
+            cycles(6);
+        end
+
+        // ---- summary
+        cycles(4);
+        foreach (mon[k]) check(mon[k] == 0, $sformatf("monitor '%s': %0d violations", mon_name[k], mon[k]));
+        $display("%0d passed, %0d failed", n_pass, n_fail);
+        $display("bench_failures = %0d", n_fail);
+        $display("t_wake_max_ns = %0.1f", wmax);
+        $finish;
+    end
+
+    initial begin
+        #2_000_000;
+        $display("FAIL: bench timed out");
+        $display("%0d passed, %0d failed", n_pass, n_fail + 1);
+        $display("bench_failures = %0d", n_fail + 1);
+        $finish;
+    end
+endmodule

@@ -1,0 +1,56 @@
+# Design failures
+
+One short note for each design failure met, with its cause and its fix. Figures name the bench or deck and the
+corner that gave them; "run folder" decks were block-level decks used while designing and are not kept.
+
+## Pad switch (first cut, 2026-12-22)
+
+- **Pass pair too resistive.** Program drop 422 mV at tt (block deck, VPP = 1.5 x VDD, 3.2 mA). Cause: the
+  schematic gave each pass PMOS nrd/nrs per finger (0.29 / (W/nf)) instead of the kit's 0.29 / W, adding about
+  65 ohm of source and drain resistance. Fix: nrd = nrs = 0.29 / W. After: 105 mV at tt (`prog`).
+- **Pull-up too small.** I/O rail 43 mV from VDD at tt with P10 at 40 um (block `io` deck). Cause: 200 uA
+  through a narrow P10. Fix: P10 160/0.5. After: 11 to 17 mV over the five corners (`io`).
+- **Pass pair on during ESD start-up.** vrail 0.89 V and C1 - VPP = -2.0 V at ff (`esd`, 1 kV). Cause: the supply
+  keeper's latch powered up in its "good" state, KEEP_H stayed low for 11 ns, the H-domain program request
+  floated at 1.2 to 1.9 V and pulled C1 down, so P1 conducted. Fix: a 70 fF capacitor from H to KEEP_H (CKH) and
+  the PKO/PKS pair, so KEEP_H rises with H when VDD is absent. After: 0.45 V and -0.82 V at ff.
+- **Keeper fooled at low VDD.** With VDD at 0.7 to 1.1 V and H at 5.4 V, half-working VDD-domain logic pulled the
+  keeper's latch to "good". Fix: the latch pull-down needs two series devices gated from VDD (NC3, NC4). After:
+  the VDD threshold is 1.86 to 2.76 V over corners.
+- **Keeper current.** 0.6 to 1.2 uA, against 0.5 uA. Cause: short series loads of the ratioed detectors. Fix:
+  eight 0.42/20 PMOS in series. After: 0.14 to 0.43 uA.
+- **Keeper VCC threshold over-shifted.** A thin diode added to lift the VCC trip to 1.2 V gave 1.69 V at ss, which
+  would hold the pass pair off at nominal VCC. Reverted; the trip stays at 0.88 to 1.25 V (open, see the review
+  table, DR6).
+- **Entry dead time too short.** 0.3 ns between P10 off and P1 on (block deck, tt). Fix: P11A from 4 to 12 um,
+  N8B from 10 to 3 um. After: 0.94 to 1.49 ns at entry and 4.0 to 9.4 ns at exit over the five corners.
+- **G1 capacitor to H dropped.** A 1.8 pF capacitor from G1 to H kept G1 within |Vtp| of H through the first 2 ns
+  of an ESD edge, but 2 ns I/O edges then drew 257 uA through the clamp. Removed; the first-2-ns lag stays open
+  (DR7 in the review table).
+- **Clamp release read wrongly.** "Gate below 0.8 V" reported 645 to 712 ns at the hot corners although the
+  detector never lets go: G1 follows H and the pad, and falls only once the pad itself is clamped below 0.8 V. The
+  `esd` bench prints both the detector release (G1 more than 0.5 V under the pad) and the gate-below-threshold time.
+- **A .meas with par() and a .save list** printed "no such vector". Fix: the pad benches compute every figure in
+  .control.
+
+## Whole macro (first cut, 2026-12-22)
+
+- **OTP rail lifted by a 2 ns VPP edge during a read.** `io_read` edge_rail_dev_mv = 100.05 mV at sf (limit 100),
+  bits still right. Cause: on a 0 to 5.4 V edge in 2 ns, H follows VPP only through the well selector and the
+  junctions, so for a moment VPP stands more than |Vtp| above C1 = H and P1 conducts into a rail that had almost
+  no capacitance of its own (the bench array carries none on VOTP). Fix: a rail decoupling capacitor CR (2 x
+  30x30 um MIM, about 4 pF, VOTP to VSS) in the pull-up cell. After: 67.1 mV at sf, 54.3 mV at ss (`io_read`);
+  the ESD rail fell too (0.31 to 0.17 V at sf, `esd` 1 kV).
+
+## Sequencer and bench models (first cut, 2026-12-22)
+
+- **Array preset ignored.** Every cell of the bench model read as programmed (8 x 10 uA for a byte 0xA5). Cause:
+  numparam pasted `{1 - preset}` without brackets into a larger expression. Fix: `(1 - {preset})`. After: 10 uA
+  and 1 uA as expected (model test deck, tt).
+- **Strobe raced the word line in a co-simulation check.** 26 bit errors. Cause: a word-line RC of 2.5 kohm on
+  2 fF (5 ps, not 5 ns) in the check deck. Fix: 2.5 Mohm. After: 0 errors (tt).
+- **`>` inside `let` is output redirection in ngspice.** `let got = bit > vth` wrote a file named vth and counted
+  every 1 bit as an error: `wake` printed bit_errors = 64 at tt on correct data. Fix: `gt` (and `lt`) in every
+  bench. After: bit_errors = 0 (`wake`, tt).
+- **Logic bench false failure.** PROG_EN reported 376 ns after the read path went off, because the bench read its
+  1 ns monitor before it had updated. Fix: wait 1 ns before the check. After: 100 ns (two cycles).
