@@ -1,6 +1,7 @@
 column_mc: read column (readpath + OTP array bench model) at the sequencer's timing, shortest bias time
-* Pattern 0xA55A0FF0 (bytes 0..3 = F0 0F 5A A5): a 0 and a 1 on every bit line. VOTP = VDD, H = VDD
-* (param hv: the run folder also runs H = 5.4 V), keepers off, no programming.
+* Pattern 0xA55A0FF0 (bytes 0..3 = F0 0F 5A A5): a 0 and a 1 on every bit line. VOTP = VDD, H = 5.4 V (VPP at
+* its highest input level: the word-line shifters then switch 5.4 V from the core supply; second review of the
+* plan, case 6; param hv), keepers off, no programming.
 * Timing (20 MHz, 50 ns clock): BIAS_EN rises at 0; WLENk is high for one cycle from 100 + 50k ns; SAE rises at
 * the end of each word line's cycle (150 + 50k ns), high for half a cycle; Q is compared 25 ns after each SAE edge.
 * Figures:
@@ -19,7 +20,7 @@ column_mc: read column (readpath + OTP array bench model) at the sequencer's tim
 *   bias_settle_ns  BIAS_EN rise to the time after which that current stays within +-10% of its value at 330 ns
 *   iref_ua         reference current of sense amplifier 0 at 330 ns
 *   false_programs  cells whose state changed (array model)
-.param hv = {vdd}
+.param hv = 5.4
 .param P0=240 P1=15 P2=90 P3=165
 .include $ROOT/netlist/readcol.spice
 .include $ROOT/netlist/readpath.spice

@@ -25,7 +25,16 @@ xdut vpp vdd vcc vss votp wl0 wl1 wl2 wl3 bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7
 * The OTP array: 32 bench cells, preset P0..P3, expected T0..T3; fp counts cells whose state differs from T.
 * A 0 V source reads the rail current into the array.
 vsotp votp votp_arr 0
-xarr votp_arr vdd vss wl0 wl1 wl2 wl3 bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 fp otp_array P0={P0} P1={P1} P2={P2} P3={P3}
+* 0 V sources read each bit-line current, from the array into the macro.
+vb0 bla0 bl0 0
+vb1 bla1 bl1 0
+vb2 bla2 bl2 0
+vb3 bla3 bl3 0
+vb4 bla4 bl4 0
+vb5 bla5 bl5 0
+vb6 bla6 bl6 0
+vb7 bla7 bl7 0
+xarr votp_arr vdd vss wl0 wl1 wl2 wl3 bla0 bla1 bla2 bla3 bla4 bla5 bla6 bla7 fp otp_array P0={P0} P1={P1} P2={P2} P3={P3}
 + T0={T0} T1={T1} T2={T2} T3={T3}
 
 * A node at half the core supply, read by the .control scripts as the logic threshold.

@@ -2,7 +2,13 @@ wake: power-down released to 32 bits latched and correct, whole macro
 * Four wakes from a reset, power-down released at the two extreme clock phases (just after a rising edge: the
 * longest wait; just before one: the shortest bias time before the first strobe), with VPP at 0 V and at 5.4 V
 * (the word-line shifters then switch 5.4 V from the core supply). Preset pattern 0xA55A0FF0: a 0 and a 1 on every
-* sense amplifier. Prints the largest wake time and the bit errors summed over the four wakes.
+* sense amplifier. Prints the largest wake time and the bit errors summed over the four wakes, and over the 16
+* strobes of the four wakes (DR1, DR2, DR13): the lowest SN of a blank bit and the highest of a programmed bit at
+* the strobe (1 ns before SAE rises), the highest SN at any time (the only node of a thin-oxide device that is
+* not driven from VCC itself), the smallest sense margin (|Iref - Icell| of that amplifier, as a percent of the
+* 10 uA programmed cell current, negative on the wrong side), the slowest word-line rise (VDD/2) to the last
+* time SN was on the wrong side of VCC/2, and the slowest time from PD falling to the reference current of
+* amplifier 0 reaching 90% of its value at READY.
 .param P0=240 P1=15 P2=90 P3=165
 .param T0=240 T1=15 T2=90 T3=165
 .include $ROOT/benches/macro.inc
@@ -20,7 +26,14 @@ vvpps vpp_src 0 pwl(0 0 1600n 0 1700n 5.4)
 .include $ROOT/benches/noprog.inc
 
 .tran 0.5n 3000n
-.save v(ready) v(fp) v(vcc_half) v(votp) v(vdd)
+.save v(ready) v(fp) v(vcc_half) v(votp) v(vdd) v(xdut.sae) v(wl0) v(wl1) v(wl2) v(wl3)
++ v(xdut.xrp.xcol.sn0) v(xdut.xrp.xcol.sn1) v(xdut.xrp.xcol.sn2) v(xdut.xrp.xcol.sn3)
++ v(xdut.xrp.xcol.sn4) v(xdut.xrp.xcol.sn5) v(xdut.xrp.xcol.sn6) v(xdut.xrp.xcol.sn7)
++ i(vb0) i(vb1) i(vb2) i(vb3) i(vb4) i(vb5) i(vb6) i(vb7)
++ @m.xdut.xrp.xcol.xsa0.xmnr.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xrp.xcol.xsa1.xmnr.msky130_fd_pr__nfet_g5v0d10v5[id]
++ @m.xdut.xrp.xcol.xsa2.xmnr.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xrp.xcol.xsa3.xmnr.msky130_fd_pr__nfet_g5v0d10v5[id]
++ @m.xdut.xrp.xcol.xsa4.xmnr.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xrp.xcol.xsa5.xmnr.msky130_fd_pr__nfet_g5v0d10v5[id]
++ @m.xdut.xrp.xcol.xsa6.xmnr.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xrp.xcol.xsa7.xmnr.msky130_fd_pr__nfet_g5v0d10v5[id]
 + v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(trim6) v(trim7) v(trim8) v(trim9) v(trim10) v(trim11)
 + v(trim12) v(trim13) v(trim14) v(trim15) v(trim16) v(trim17) v(trim18) v(trim19) v(trim20) v(trim21) v(trim22)
 + v(trim23) v(trim24) v(trim25) v(trim26) v(trim27) v(trim28) v(trim29) v(trim30) v(trim31)
@@ -28,10 +41,33 @@ vvpps vpp_src 0 pwl(0 0 1600n 0 1700n 5.4)
 .control
 run
 let vth = v(vcc_half)[0]
+let wth = v(vdd)[0] / 2
 let pat = 2774142960
 let tmax = 0
 let errs = 0
 let seg = 0
+let snhmin = 100
+let snlmax = -100
+let mmin = 1000
+let twsmax = 0
+let b90max = 0
+let ir0 = @m.xdut.xrp.xcol.xsa0.xmnr.msky130_fd_pr__nfet_g5v0d10v5[id]
+let ir1 = @m.xdut.xrp.xcol.xsa1.xmnr.msky130_fd_pr__nfet_g5v0d10v5[id]
+let ir2 = @m.xdut.xrp.xcol.xsa2.xmnr.msky130_fd_pr__nfet_g5v0d10v5[id]
+let ir3 = @m.xdut.xrp.xcol.xsa3.xmnr.msky130_fd_pr__nfet_g5v0d10v5[id]
+let ir4 = @m.xdut.xrp.xcol.xsa4.xmnr.msky130_fd_pr__nfet_g5v0d10v5[id]
+let ir5 = @m.xdut.xrp.xcol.xsa5.xmnr.msky130_fd_pr__nfet_g5v0d10v5[id]
+let ir6 = @m.xdut.xrp.xcol.xsa6.xmnr.msky130_fd_pr__nfet_g5v0d10v5[id]
+let ir7 = @m.xdut.xrp.xcol.xsa7.xmnr.msky130_fd_pr__nfet_g5v0d10v5[id]
+let snall = v(xdut.xrp.xcol.sn0)
+let snall = snall * (snall ge v(xdut.xrp.xcol.sn1)) + v(xdut.xrp.xcol.sn1) * (snall lt v(xdut.xrp.xcol.sn1))
+let snall = snall * (snall ge v(xdut.xrp.xcol.sn2)) + v(xdut.xrp.xcol.sn2) * (snall lt v(xdut.xrp.xcol.sn2))
+let snall = snall * (snall ge v(xdut.xrp.xcol.sn3)) + v(xdut.xrp.xcol.sn3) * (snall lt v(xdut.xrp.xcol.sn3))
+let snall = snall * (snall ge v(xdut.xrp.xcol.sn4)) + v(xdut.xrp.xcol.sn4) * (snall lt v(xdut.xrp.xcol.sn4))
+let snall = snall * (snall ge v(xdut.xrp.xcol.sn5)) + v(xdut.xrp.xcol.sn5) * (snall lt v(xdut.xrp.xcol.sn5))
+let snall = snall * (snall ge v(xdut.xrp.xcol.sn6)) + v(xdut.xrp.xcol.sn6) * (snall lt v(xdut.xrp.xcol.sn6))
+let snall = snall * (snall ge v(xdut.xrp.xcol.sn7)) + v(xdut.xrp.xcol.sn7) * (snall lt v(xdut.xrp.xcol.sn7))
+let snmax = vecmax(snall)
 foreach tpd 203e-9 1048e-9 1803e-9 2548e-9
   let seg = seg + 1
   meas tran tready when v(ready)=$&vth rise=1 from=$tpd
@@ -51,11 +87,73 @@ foreach tpd 203e-9 1048e-9 1803e-9 2548e-9
     end
     let k = k + 1
   end
+* bias: PD falling to 90% of amplifier 0's reference current at READY
+  let tfin = tready - 1e-9
+  meas tran irfin find ir0 at=$&tfin
+  let ir90 = 0.9 * irfin
+  meas tran tb90 when ir0=$&ir90 rise=1 from=$tpd
+  let b90 = (tb90 - $tpd) * 1e9
+  if b90 gt b90max
+    let b90max = b90
+  end
+* the four strobes of this wake: SAE rising edges 1..4 after PD falls
+  let w = 0
+  while w lt 4
+    let nrise = w + 1
+    meas tran tstr when v(xdut.sae)=$&vth rise=$&nrise from=$tpd
+    let tpre = tstr - 1e-9
+    let twl0 = tstr - 60e-9
+    meas tran twl when v(wl$&w)=$&wth rise=1 from=$&twl0
+    let byte = floor(pat / 2^(8 * w)) - 256 * floor(pat / 2^(8 * w + 8))
+    let k = 0
+    while k lt 8
+      let want = floor(byte / 2^k) - 2 * floor(byte / 2^(k + 1))
+      meas tran snv find v(xdut.xrp.xcol.sn$&k) at=$&tpre
+      meas tran icell find i(vb$&k) at=$&tpre
+      meas tran iref find ir$&k at=$&tpre
+      let mg = 100 * abs(iref - icell) / 10e-6
+      if want = 1
+        if snv gt snlmax
+          let snlmax = snv
+        end
+        if icell lt iref
+          let mg = -mg
+        end
+        let wrong = v(xdut.xrp.xcol.sn$&k) gt vth
+      else
+        if snv lt snhmin
+          let snhmin = snv
+        end
+        if icell gt iref
+          let mg = -mg
+        end
+        let wrong = v(xdut.xrp.xcol.sn$&k) lt vth
+      end
+      if mg lt mmin
+        let mmin = mg
+      end
+      let tx = vecmax(time * wrong * (time ge twl) * (time le tpre))
+      if tx gt twl
+        let dt = (tx - twl) * 1e9
+        if dt gt twsmax
+          let twsmax = dt
+        end
+      end
+      let k = k + 1
+    end
+    let w = w + 1
+  end
 end
 meas tran fpend find v(fp) at=2999n
 let fprog = floor(fpend + 0.5)
 echo "t_wake_ns = $&tmax"
 echo "bit_errors = $&errs"
 echo "false_programs = $&fprog"
+echo "sn_high_min_v = $&snhmin"
+echo "sn_low_max_v = $&snlmax"
+echo "sn_max_v = $&snmax"
+echo "margin_min_pct = $&mmin"
+echo "t_wl_sn_max_ns = $&twsmax"
+echo "bias_90_ns = $&b90max"
 .endc
 .end

@@ -33,6 +33,31 @@ corner that gave them; "run folder" decks were block-level decks used while desi
 - **A .meas with par() and a .save list** printed "no such vector". Fix: the pad benches compute every figure in
   .control.
 
+## Read path (first cut, 2026-12-22)
+
+- **Bias spread too wide.** 3.3 to 11.3 uA from ss to ff (bias deck, run folder). Cause: the PMOS mirror's output
+  conductance between VDD 3.0 and 3.6 V, on top of temperature and the resistor corners. Fix: core PMOS L = 4 and
+  a retuned resistor. After: 3.40 to 7.33 uA (`column_mc`, ss to ff).
+- **Bias oscillated.** A deeper weak-inversion core (NMOS 200/2) relaxation-oscillated against its start-up, 1.5 to
+  13 uA at tt. Fix: back to NMOS 50/1.
+- **Start-up kick overshoot.** The reference hit 55 uA at 30 ns and was still settling at the first strobe (read
+  3.5 uA at 145 ns against 2.72 uA final, ss). Fix: smaller core PMOS (4/4) and a 5 uA core with a 1:1 output.
+  After: within +5 % (ss) and +2.5 % (ff) at 150 ns.
+- **Input cascode starved the cell.** With its bias at exactly two Vgs at 5 uA, the clamp cascode capped the cell
+  current near 5 uA; a 10 uA cell pushed BL to VOTP - 0.5 V: 16 bit errors at ss (`column_mc`). Fix: input
+  cascode four times wider, the lower stack diode at a quarter width. After: 0 errors.
+- **SN too slow.** An output cascode of W = 32 left a blank SN at 0.66 V at the strobe: 10 bit errors at ss. Fix:
+  W = 8. After: 0 errors.
+- **Half the cascode-bias current** (to meet the 25 uA budget) starved the input cascode in seed 5 at ss: 8 bit
+  errors. Reverted; the current budget stays open (see the review table).
+- **Marginal bit at ff.** With the reference still 8 % high at the first strobe, seed 1 at ff left one SN at
+  0.94 V against a 0.99 V threshold (46 ns). Fix: the kick change above and a smaller PMOS load pair (8/1 to 4/1).
+  After: 0.52 V and 29 ns.
+- **Latch crowbar current.** A thin-oxide input inverter in the latch drew about 36 uA in all from VCC at ff,
+  since a programmed SN sits near 0.3 V. Fix: 5 V input devices. After: VCC current 158 to 122.5 uA (ff).
+- **A failed measure voided every sample.** A `meas ... cross=last` that found nothing made the tool void all 30
+  runs of `column_mc`. Fix: figures from vector expressions (vecmax) in .control.
+
 ## Whole macro (first cut, 2026-12-22)
 
 - **OTP rail lifted by a 2 ns VPP edge during a read.** `io_read` edge_rail_dev_mv = 100.05 mV at sf (limit 100),
