@@ -4,8 +4,9 @@ wake: power-down released to 32 bits latched and correct, whole macro
 * (the word-line shifters then switch 5.4 V from the core supply). Preset pattern 0xA55A0FF0: a 0 and a 1 on every
 * sense amplifier. Prints the largest wake time and the bit errors summed over the four wakes, and over the 16
 * strobes of the four wakes (DR1, DR2, DR13): the lowest SN of a blank bit and the highest of a programmed bit at
-* the strobe (1 ns before SAE rises), the highest SN at any time (the only node of a thin-oxide device that is
-* not driven from VCC itself), the smallest sense margin (|Iref - Icell| of that amplifier, as a percent of the
+* the strobe (1 ns before SAE rises), the highest SN at any time, the largest voltage across a thin-oxide device
+* (bounded by the span of VCC, VSS and the two amplifier nodes that thin devices share with 5 V ones, SN and the
+* load's gate PR, in all eight amplifiers; every other thin-device node is the output of a gate on VCC), the smallest sense margin (|Iref - Icell| of that amplifier, as a percent of the
 * 10 uA programmed cell current, negative on the wrong side), the slowest word-line rise (VDD/2) to the last
 * time SN was on the wrong side of VCC/2, and the slowest time from PD falling to the reference current of
 * amplifier 0 reaching 90% of its value at READY.
@@ -29,6 +30,8 @@ vvpps vpp_src 0 pwl(0 0 1600n 0 1700n 5.4)
 .save v(ready) v(fp) v(vcc_half) v(votp) v(vdd) v(xdut.sae) v(wl0) v(wl1) v(wl2) v(wl3)
 + v(xdut.xrp.xcol.sn0) v(xdut.xrp.xcol.sn1) v(xdut.xrp.xcol.sn2) v(xdut.xrp.xcol.sn3)
 + v(xdut.xrp.xcol.sn4) v(xdut.xrp.xcol.sn5) v(xdut.xrp.xcol.sn6) v(xdut.xrp.xcol.sn7)
++ v(xdut.xrp.xcol.xsa0.pr) v(xdut.xrp.xcol.xsa1.pr) v(xdut.xrp.xcol.xsa2.pr) v(xdut.xrp.xcol.xsa3.pr)
++ v(xdut.xrp.xcol.xsa4.pr) v(xdut.xrp.xcol.xsa5.pr) v(xdut.xrp.xcol.xsa6.pr) v(xdut.xrp.xcol.xsa7.pr) v(vcc)
 + i(vb0) i(vb1) i(vb2) i(vb3) i(vb4) i(vb5) i(vb6) i(vb7)
 + @m.xdut.xrp.xcol.xsa0.xmnr.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xrp.xcol.xsa1.xmnr.msky130_fd_pr__nfet_g5v0d10v5[id]
 + @m.xdut.xrp.xcol.xsa2.xmnr.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xrp.xcol.xsa3.xmnr.msky130_fd_pr__nfet_g5v0d10v5[id]
@@ -68,6 +71,20 @@ let snall = snall * (snall ge v(xdut.xrp.xcol.sn5)) + v(xdut.xrp.xcol.sn5) * (sn
 let snall = snall * (snall ge v(xdut.xrp.xcol.sn6)) + v(xdut.xrp.xcol.sn6) * (snall lt v(xdut.xrp.xcol.sn6))
 let snall = snall * (snall ge v(xdut.xrp.xcol.sn7)) + v(xdut.xrp.xcol.sn7) * (snall lt v(xdut.xrp.xcol.sn7))
 let snmax = vecmax(snall)
+* span of the thin-oxide devices' nodes: VCC, VSS, every SN and every PR
+let thinhi = vecmax(v(vcc))
+let thinlo = 0
+foreach node sn0 sn1 sn2 sn3 sn4 sn5 sn6 sn7 xsa0.pr xsa1.pr xsa2.pr xsa3.pr xsa4.pr xsa5.pr xsa6.pr xsa7.pr
+  let nmax = vecmax(v(xdut.xrp.xcol.$node))
+  let nmin = vecmin(v(xdut.xrp.xcol.$node))
+  if nmax gt thinhi
+    let thinhi = nmax
+  end
+  if nmin lt thinlo
+    let thinlo = nmin
+  end
+end
+let thinv = thinhi - thinlo
 foreach tpd 203e-9 1048e-9 1803e-9 2548e-9
   let seg = seg + 1
   meas tran tready when v(ready)=$&vth rise=1 from=$tpd
@@ -152,6 +169,7 @@ echo "false_programs = $&fprog"
 echo "sn_high_min_v = $&snhmin"
 echo "sn_low_max_v = $&snlmax"
 echo "sn_max_v = $&snmax"
+echo "thin_vmax_v = $&thinv"
 echo "margin_min_pct = $&mmin"
 echo "t_wl_sn_max_ns = $&twsmax"
 echo "bias_90_ns = $&b90max"
