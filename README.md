@@ -61,30 +61,30 @@ signoff/pending, which CI prints.
 
 ## Results
 
-Every figure below is on the schematic (nothing is drawn or extracted yet), from the sign-off run **S1**:
-`signoff run signoff/runpadswitch.toml` on 2026-12-22 22:47 UTC, tree of commit 6815e4a, verdict SIGNOFF OPEN;
+Every figure below is on the schematic (nothing is drawn or extracted yet), from the sign-off run **S3**:
+`signoff run signoff/runpadswitch.toml` on 2026-12-22 23:05 UTC, commit e88981f, verdict SIGNOFF OPEN;
 the ESD figures from **E1**, `make esd-check` on 2026-12-22 22:45 UTC (the sign-off refuses the ESD bench as the
 rows are locked: see signoff/pending). "Worst" is the worst of the five corners tt, ss, ff, sf, fs.
 
 | row of the specification | limit | worst (corner) | run |
 |---|---|---|---|
-| wake-up to 32 bits latched and correct, 20 MHz | <= 500 ns | 397.4 ns (all corners) | S1 |
-| bits wrong after wake-up | 0 | 0 | S1 |
-| read column, 30 mismatch seeds at ss: bits wrong | 0 | 0 (smallest margin 19.1 %) | S1 |
-| program mode, 3.2 mA from the rail: VPP-to-rail drop | <= 250 mV | 141.0 mV (sf) | S1 |
-| I/O mode, VPP swept 0 to 5.4 V: rail from VDD | <= 100 mV | 16.6 mV (sf) | S1 |
+| wake-up to 32 bits latched and correct, 20 MHz | <= 500 ns | 397.4 ns (all corners) | S3 |
+| bits wrong after wake-up | 0 | 0 | S3 |
+| read column, 30 mismatch seeds at ss: bits wrong | 0 | 0 (smallest margin 19.1 %) | S3 |
+| program mode, 3.2 mA from the rail: VPP-to-rail drop | <= 250 mV | 141.0 mV (sf) | S3 |
+| I/O mode, VPP swept 0 to 5.4 V: rail from VDD | <= 100 mV | 16.6 mV (sf) | S3 |
 | ESD 1 kV, VDD floating: pad | <= 9 V | 6.23 V (fs) | E1 |
 | ESD 1 kV, VDD floating: OTP rail | <= 1.0 V | 0.24 V (ff) | E1 |
-| VPP ramp 0 to 5.4 V in 10 us, VDD on: clamp current | <= 100 uA | 1.59 uA (sf) | S1 |
-| power-down current, VPP = VDD | <= 10 uA | 5.07 uA (ff), sequencer not counted | S1 |
-| active read current, typical | <= 400 uA | 250.2 uA (tt), sequencer not counted | S1 |
-| stretch: wake-up within 250 ns | <= 250 ns | 397.4 ns: missed | S1 |
+| VPP ramp 0 to 5.4 V in 10 us, VDD on: clamp current | <= 100 uA | 1.59 uA (sf) | S3 |
+| power-down current, VPP = VDD | <= 10 uA | 5.07 uA (ff), sequencer not counted | S3 |
+| active read current, typical | <= 400 uA | 250.2 uA (tt), sequencer not counted | S3 |
+| stretch: wake-up within 250 ns | <= 250 ns | 397.4 ns: missed | S3 |
 | stretch: ESD 2 kV pad / rail | <= 9 V / 1.0 V | 6.81 V (ff) / 0.33 V (ff) | E1 |
 | model against transistors, sense settling | <= 15 % | not built | - |
-| sequencer bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | S1 |
+| sequencer bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | S3 |
 | sequencer OpenROAD flow (DRC, antennas, slack at slow and fast) | as the specification | not built | - |
 
-The project's own rows (second review of the plan) were met at every corner in S1: a pattern written into a
+The project's own rows (second review of the plan) were met at every corner in S3: a pattern written into a
 blank array and read back without a reset (0 wrong bits, READY cleared by program mode), 3.2 mA drawn while the
 program drop is measured, the rail back at VDD after program mode with PD still high (at most 0.005 mV off), no
 cell changed by any bench, and 2 ns VPP edges during a read (0 wrong bits, rail at most 67.1 mV from VDD at sf).

@@ -67,6 +67,14 @@ corner that gave them; "run folder" decks were block-level decks used while desi
   30x30 um MIM, about 4 pF, VOTP to VSS) in the pull-up cell. After: 67.1 mV at sf, 54.3 mV at ss (`io_read`);
   the ESD rail fell too (0.31 to 0.17 V at sf, `esd` 1 kV).
 
+- **Thin-oxide load overstressed when the column starts (open).** `wake` thin_vmax_v = 2.16 V at ff, 2.12 V at
+  sf, 2.00 V at tt, against the 1.98 V that the architecture allows a thin-oxide device. Cause, read from a
+  transient of the `wake` deck at ff: SN is held at VSS by MNS while the column is off; when EN rises, ENB's 3.6 V
+  fall couples about -0.08 V into SN through MNS, and 23 ns later the load's gate PR falls by 0.85 V as the bias
+  kick arrives and couples SN down to -0.15 V through MPL. The load MPL then has VCC - SN = 2.13 V across it for a
+  few nanoseconds. Not fixed yet: candidates are a charge-cancelling half-size dummy on SN, a hold device driven
+  from the core domain, or more SN capacitance; each costs sensing time and needs the corners again.
+
 ## Sequencer and bench models (first cut, 2026-12-22)
 
 - **Array preset ignored.** Every cell of the bench model read as programmed (8 x 10 uA for a byte 0xA5). Cause:
