@@ -6,8 +6,9 @@ wake: power-down released to 32 bits latched and correct, whole macro
 * strobes of the four wakes (DR1, DR2, DR13): the lowest SN of a blank bit and the highest of a programmed bit at
 * the strobe (1 ns before SAE rises), the highest SN at any time, the largest voltage across a thin-oxide device
 * (bounded by the span of VCC, VSS and the two amplifier nodes that thin devices share with 5 V ones, SN and the
-* load's gate PR, in all eight amplifiers; every other thin-device node is the output of a gate on VCC), the smallest sense margin (|Iref - Icell| of that amplifier, as a percent of the
-* 10 uA programmed cell current, negative on the wrong side), the slowest word-line rise (VDD/2) to the last
+* load's gate PR, in all eight amplifiers; every other thin-device node is the output of a gate on VCC), the
+* smallest sense margin (|Iref - Icell| of that amplifier, as a percent of the 10 uA programmed cell current,
+* negative on the wrong side), the slowest word-line rise (VDD/2) to the last
 * time SN was on the wrong side of VCC/2, and the slowest time from PD falling to the reference current of
 * amplifier 0 reaching 90% of its value at READY.
 .param P0=240 P1=15 P2=90 P3=165
