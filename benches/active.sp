@@ -4,6 +4,7 @@ active: mean current of all supplies over a whole read
 * through d_cosim and draws no supply current: its current is not in these figures (DR11).
 .param P0=255 P1=255 P2=255 P3=255
 .param T0=255 T1=255 T2=255 T3=255
+.param ILO=1u
 .include $ROOT/benches/macro.inc
 .include $ROOT/benches/noprog.inc
 

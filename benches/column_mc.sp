@@ -1,4 +1,4 @@
-column_mc: read column (readpath + OTP array bench model) at the sequencer's timing, shortest bias time
+column_mc: read column (readpath + OTP array bench model) at the sequencer's timing, shortest bias time; trip currents
 * Pattern 0xA55A0FF0 (bytes 0..3 = F0 0F 5A A5): a 0 and a 1 on every bit line. VOTP = VDD, H = 5.4 V (VPP at
 * its highest input level: the word-line shifters then switch 5.4 V from the core supply; second review of the
 * plan, case 6; param hv), keepers off, no programming.
@@ -20,6 +20,16 @@ column_mc: read column (readpath + OTP array bench model) at the sequencer's tim
 *   bias_settle_ns  BIAS_EN rise to the time after which that current stays within +-10% of its value at 330 ns
 *   iref_ua         reference current of sense amplifier 0 at 330 ns
 *   false_programs  cells whose state changed (array model)
+* Trip current of each sense amplifier (RC3), after the read: from 350 ns every word line is low and a test current
+* into each bit line ramps from 0 to 12 uA in 1 us and back in 1 us. The amplifier trips where the latch's input
+* inverter (its output A = not SN) crosses VCC/2: Itrip is the mean of the current at the rising and at the
+* falling crossing (the two lag the static trip point by about the same amount, and their difference is printed).
+* It holds every mismatch of the path: bias, reference sink, load mirror, cell mirror, cascodes and the latch's
+* threshold.
+*   itrip_min_ua, itrip_max_ua   smallest and largest trip current of the eight amplifiers
+*   trip_margin_pct  smallest min(Itrip - 1 uA, 10 uA - Itrip) / 10 uA of the eight, in percent
+*   trip0_margin_pct the same for amplifier 0 alone: one draw of one amplifier a seed, for the spread row
+*   trip_lag_max_ua  largest difference of the rising and falling crossings (quasi-static check)
 .param hv = 5.4
 .param P0=240 P1=15 P2=90 P3=165
 .include $ROOT/netlist/readcol.spice
@@ -44,8 +54,17 @@ vwl3 wlen3 0 pwl(0 0 250n 0 250.2n {vcc} 300n {vcc} 300.2n 0)
 vsae sae 0 pwl(0 0 150n 0 150.2n {vcc} 175n {vcc} 175.2n 0 200n 0 200.2n {vcc} 225n {vcc} 225.2n 0
 + 250n 0 250.2n {vcc} 275n {vcc} 275.2n 0 300n 0 300.2n {vcc} 325n {vcc} 325.2n 0)
 vpgm pgm 0 0
+* Test currents into the bit lines for the trip search (see the header): 0 until 350 ns, 12 uA at 1350 ns, 0 at 2350 ns.
+it0 vdd bla0 pwl(0 0 350n 0 1350n 12u 2350n 0)
+it1 vdd bla1 pwl(0 0 350n 0 1350n 12u 2350n 0)
+it2 vdd bla2 pwl(0 0 350n 0 1350n 12u 2350n 0)
+it3 vdd bla3 pwl(0 0 350n 0 1350n 12u 2350n 0)
+it4 vdd bla4 pwl(0 0 350n 0 1350n 12u 2350n 0)
+it5 vdd bla5 pwl(0 0 350n 0 1350n 12u 2350n 0)
+it6 vdd bla6 pwl(0 0 350n 0 1350n 12u 2350n 0)
+it7 vdd bla7 pwl(0 0 350n 0 1350n 12u 2350n 0)
 
-xrp vdd vcc vss h keep_h keep_d bias_en wlen0 wlen1 wlen2 wlen3 sae
+xrp vdd vcc vss h keep_h keep_d bias_en wlen0 wlen1 wlen2 wlen3 sae pgm
 + pgm pgm pgm pgm pgm pgm pgm pgm
 + wl0 wl1 wl2 wl3 bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7
 + q0 q1 q2 q3 q4 q5 q6 q7 readpath
@@ -62,10 +81,12 @@ vb7 bla7 bl7 0
 xarr votp vdd vss wl0 wl1 wl2 wl3 bla0 bla1 bla2 bla3 bla4 bla5 bla6 bla7 fp otp_array
 + P0={P0} P1={P1} P2={P2} P3={P3} T0={P0} T1={P1} T2={P2} T3={P3}
 
-.tran 0.1n 340n
+.tran 0.1n 2400n 0 0.5n
 .save v(vdd) v(vcc) v(fp) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(wl0) v(wl1) v(wl2) v(wl3) v(h)
 + v(xrp.xcol.sn0) v(xrp.xcol.sn1) v(xrp.xcol.sn2) v(xrp.xcol.sn3)
 + v(xrp.xcol.sn4) v(xrp.xcol.sn5) v(xrp.xcol.sn6) v(xrp.xcol.sn7)
++ v(xrp.xcol.xsl0.a) v(xrp.xcol.xsl1.a) v(xrp.xcol.xsl2.a) v(xrp.xcol.xsl3.a)
++ v(xrp.xcol.xsl4.a) v(xrp.xcol.xsl5.a) v(xrp.xcol.xsl6.a) v(xrp.xcol.xsl7.a)
 + i(vb0) i(vb1) i(vb2) i(vb3) i(vb4) i(vb5) i(vb6) i(vb7)
 + @m.xrp.xcol.xsa0.xmnr.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xrp.xcol.xsa1.xmnr.msky130_fd_pr__nfet_g5v0d10v5[id]
 + @m.xrp.xcol.xsa2.xmnr.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xrp.xcol.xsa3.xmnr.msky130_fd_pr__nfet_g5v0d10v5[id]
@@ -179,5 +200,55 @@ echo "iref_ua = $&irua"
 meas tran fpend find v(fp) at=339n
 let fprog = floor(fpend + 0.5)
 echo "false_programs = $&fprog"
+* Trip currents: first time A is above VCC/2 on the rising ramp, last time on the falling one (no measure that
+* can fail: an amplifier that never trips gives a crossing at the ramp's end, and so a negative margin).
+let a0 = v(xrp.xcol.xsl0.a)
+let a1 = v(xrp.xcol.xsl1.a)
+let a2 = v(xrp.xcol.xsl2.a)
+let a3 = v(xrp.xcol.xsl3.a)
+let a4 = v(xrp.xcol.xsl4.a)
+let a5 = v(xrp.xcol.xsl5.a)
+let a6 = v(xrp.xcol.xsl6.a)
+let a7 = v(xrp.xcol.xsl7.a)
+let tmin = 1000
+let tmx = -1000
+let tlag = 0
+let k = 0
+while k lt 8
+  let hi = a$&k gt vth
+  let up = hi * (time ge 350e-9) * (time le 1350e-9)
+  let dn = hi * (time ge 1350e-9) * (time le 2350e-9)
+  let tu = vecmin(time * up + 1350e-9 * (1 - up))
+  let td = vecmax(time * dn + 1350e-9 * (1 - dn))
+  let iu = 12 * (tu - 350e-9) / 1e-6
+  let id = 12 * (2350e-9 - td) / 1e-6
+  let it = (iu + id) / 2
+  let mk = 10 * (it - 1)
+  if (10 - it) lt (it - 1)
+    let mk = 10 * (10 - it)
+  end
+  if k = 0
+    let m0 = mk
+    let mtr = mk
+  end
+  if mk lt mtr
+    let mtr = mk
+  end
+  if it lt tmin
+    let tmin = it
+  end
+  if it gt tmx
+    let tmx = it
+  end
+  if abs(iu - id) gt tlag
+    let tlag = abs(iu - id)
+  end
+  let k = k + 1
+end
+echo "itrip_min_ua = $&tmin"
+echo "itrip_max_ua = $&tmx"
+echo "trip_margin_pct = $&mtr"
+echo "trip0_margin_pct = $&m0"
+echo "trip_lag_max_ua = $&tlag"
 .endc
 .end

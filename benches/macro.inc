@@ -1,6 +1,7 @@
 * Bench harness of the whole macro, shared by the macro benches (not product).
 * Includes every hand-written level; the tool inlines them and supplies the leaf cells and models.
 * The including deck sets .param P0..P3 (preset bytes of the array), T0..T3 (the bytes it expects at the end),
+* ILO (the blank-cell read current on the odd bit lines: 1u, or a blank cell's low end),
 * and drives the nodes vpp, clk, rst_n, pd, prog, pa0, pa1, pdin0..pdin7, pwe.
 .include $ROOT/netlist/padsw_core.spice
 .include $ROOT/netlist/padswitch.spice
@@ -35,7 +36,7 @@ vb5 bla5 bl5 0
 vb6 bla6 bl6 0
 vb7 bla7 bl7 0
 xarr votp_arr vdd vss wl0 wl1 wl2 wl3 bla0 bla1 bla2 bla3 bla4 bla5 bla6 bla7 fp otp_array P0={P0} P1={P1} P2={P2} P3={P3}
-+ T0={T0} T1={T1} T2={T2} T3={T3}
++ T0={T0} T1={T1} T2={T2} T3={T3} ILO={ILO}
 
 * A node at half the core supply, read by the .control scripts as the logic threshold.
 vhalf vcc_half 0 {vcc/2}

@@ -5,6 +5,7 @@ pd: settled power-down current of all supplies, VPP held at VDD, clock running
 * these figures (DR11), and the figure is listed as incomplete until it is.
 .param P0=240 P1=15 P2=90 P3=165
 .param T0=240 T1=15 T2=90 T3=165
+.param ILO=1u
 .include $ROOT/benches/macro.inc
 .include $ROOT/benches/noprog.inc
 

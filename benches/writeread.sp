@@ -3,9 +3,12 @@ writeread: read a blank array, program the pattern byte by byte, wake without re
 * (which must clear READY and the valid flag), four PWE pulses program 0xA55A0FF0 byte by byte, PROG and VPP
 * return, and the rail must be back at VDD while PD is still high. PD then falls, with no reset: the macro must
 * read the new pattern, with READY low until it is latched. Prints bit_errors over both reads, ready_stale (READY
-* still high when the second wake starts), votp_exit_dev_mv and false_programs.
+* still high when the second wake starts), votp_exit_dev_mv, false_programs, and the largest VOTP - BL on an
+* unselected cell (a zero bit of the byte being written) while its word line is at 4 V or more (benches/unsel.inc,
+* RC1). Blank cells on the odd bit lines read at 10 nA (ILO, a blank cell's low end), on the even ones at 1 uA.
 .param P0=0 P1=0 P2=0 P3=0
 .param T0=240 T1=15 T2=90 T3=165
+.param ILO=10n
 .param vprg={1.5*vdd}
 .include $ROOT/benches/macro.inc
 
@@ -32,7 +35,8 @@ vpd6 pdin6 0 pwl(0 {vcc} 2900n {vcc} 2900.2n 0 4400n 0 4400.2n {vcc} 5900n {vcc}
 vpd7 pdin7 0 pwl(0 {vcc} 2900n {vcc} 2900.2n 0 5900n 0 5900.2n {vcc})
 
 .tran 1n 8900n
-.save v(ready) v(fp) v(vcc_half) v(votp) v(vdd)
+.save v(ready) v(fp) v(vcc_half) v(votp) v(vdd) v(xdut.prog_en) v(wl0) v(wl1) v(wl2) v(wl3)
++ v(bl0) v(bl1) v(bl2) v(bl3) v(bl4) v(bl5) v(bl6) v(bl7)
 + v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(trim6) v(trim7) v(trim8) v(trim9) v(trim10) v(trim11)
 + v(trim12) v(trim13) v(trim14) v(trim15) v(trim16) v(trim17) v(trim18) v(trim19) v(trim20) v(trim21) v(trim22)
 + v(trim23) v(trim24) v(trim25) v(trim26) v(trim27) v(trim28) v(trim29) v(trim30) v(trim31)
@@ -74,5 +78,8 @@ echo "bit_errors = $&errs"
 echo "ready_stale = $&ready_stale"
 echo "votp_exit_dev_mv = $&votp_exit_dev_mv"
 echo "false_programs = $&fprog"
+* The word programmed, for the unselected-cell stress.
+let pat = 2774142960
 .endc
+.include $ROOT/benches/unsel.inc
 .end

@@ -12,7 +12,7 @@
 * Pad switch: well selector, clamp, supply keeper, pass pair and pull-up; H and G1 are made here.
 xpad VPP VDD VCC VSS VOTP H G1 PROG_EN KEEP_H KEEP_D padswitch
 * Read path: bias, level shifters (BIAS_EN and program enables to VDD, word lines to H) and the column.
-xrp VDD VCC VSS H KEEP_H KEEP_D BIAS_EN WLEN0 WLEN1 WLEN2 WLEN3 SAE
+xrp VDD VCC VSS H KEEP_H KEEP_D BIAS_EN WLEN0 WLEN1 WLEN2 WLEN3 SAE PROG_EN
 + PGM0 PGM1 PGM2 PGM3 PGM4 PGM5 PGM6 PGM7 WL0 WL1 WL2 WL3
 + BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 readpath
 * Sequencer on VCC.
