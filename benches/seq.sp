@@ -80,7 +80,7 @@ let fprog = floor(fpend + 0.5)
 echo "false_programs = $&fprog"
 echo "rail_over_vdd_max_v = $&ovr"
 echo "votp_max_v = $&vomax"
-let vover = vomax - {vdd}
+let vover = vomax - vecmax(v(vdd))
 echo "votp_over_vdd_v = $&vover"
 echo "wl_max_v = $&wlmax"
 echo "wl_max_vcc_low_v = $&wllow"
