@@ -8,8 +8,8 @@ T {pullup: P10 VDD to VOTP, C1 and C2 made apart with dead time from PH (cross-c
 T {P13 1/0.5: PHB = not PH,
 small local inverter} 100 -980 0 0 0.2 0.2 {}
 T {P12A 10/0.5 nf2: lifts C1 and its
-2 pF to H at program exit in about
-10 ns} 450 -980 0 0 0.2 0.2 {}
+about 2.5 pF (CH and P1's gate) to H
+at program exit in about 10 ns} 450 -980 0 0 0.2 0.2 {}
 T {P12B 10/0.5 nf2: holds C1 at H
 while C2 is low (P10 on)} 760 -980 0 0 0.2 0.2 {}
 T {CH 32x32 um MIM, about 2 pF: C1
@@ -35,7 +35,7 @@ of C1, 2.5 pF in about 20 ns} 700 -270 0 0 0.2 0.2 {}
 T {N7A 0.42/2: weak series pull-down,
 sets the high trip on C1} 1300 -270 0 0 0.2 0.2 {}
 T {N7B 0.42/2: as N7A} 1620 -270 0 0 0.2 0.2 {}
-T {CR 2 x 30x30 um MIM, about 4 pF:
+T {CR 2 x 30x30 um MIM, about 3.6 pF:
 rail decoupling; holds VOTP within
 100 mV of VDD while H catches up
 with a 2 ns VPP edge (DR5)} 1900 -270 0 0 0.2 0.2 {}

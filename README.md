@@ -23,9 +23,9 @@ for the latches and the sequencer; -40 to 125 C.
            └─ passpair: VPP ─ P1 (gate C1) ─ P2 (gate G1) ─────────────────────────┼──► VOTP
                                                                                     │
  readpath:  bias (weak-inversion beta multiplier) ── IREF 5 uA ──┐                  │
-            lvlshift ×13: BIAS_EN → VDD, WLEN0..3 → H = WL0..3,   │      OTP array   │
-                          PGM0..7 → VDD                           │   4 WL × 8 BL ◄─┘
-            readcol: 8 × (senseamp BLk → SNk → senselatch → Qk; progdrv on BLk)
+            lvlshift ×14: BIAS_EN → VDD, WLEN0..3 → H = WL0..3,   │      OTP array   │
+                          PGM0..7, PROG_EN → VDD                  │   4 WL × 8 BL ◄─┘
+            readcol: 8 × (senseamp BLk → SNk → senselatch → Qk; progdrv and inhibit on BLk)
  rpsw_seq (SystemVerilog, VCC): CLK RST_N PD PROG PA PDIN PWE, Q0..7
             → BIAS_EN WLEN0..3 SAE PGM0..7 PROG_EN, TRIM[31:0] READY
 ```
@@ -38,11 +38,13 @@ model (benches/otp_array.spice): each cell conducts 10 uA programmed or 1 uA bla
 
 | folder | what |
 |---|---|
-| cells/ | leaf cells, one xschem schematic each, with the reason for each size beside the device |
-| tools/schematics/ | the device lists that write the leaf schematics (the schematics are generated: edit the lists) |
+| cells/ | leaf cells, one drawn xschem schematic each (the source), with the reason for each size beside the device |
 | netlist/ | hand-written SPICE above the leaves: padsw_core, padswitch, readcol, readpath, runpadswitch, and the sequencer's co-simulation view (d_cosim with Icarus) |
 | rtl/ | the sequencer rpsw_seq and its clock gate, synthesisable SystemVerilog |
-| benches/ | plain ngspice decks, one for each row of the specification, and the OTP array bench model |
+| benches/ | plain ngspice decks, one for each row of the specification, the power-sequencing record bench (seq), and the OTP array bench model |
+| records/ | the configuration of the records that CI does not run (make seq) and the ESD sweep's deck writer (make esd-sweep) |
+| runs/ | the committed records: mismatch.txt, seq.txt, esd_sweep.txt, each naming its command, date and commit |
+| tests/faults/ | the planted faults, patches that the sign-off applies to a copy |
 | tests/logic/ | the sequencer's self-checking bench and its reset test (Icarus) |
 | signoff/ | the sign-off configuration, the locked limits (a copy, never edited) and the list of open items |
 | docs/ | the project's review table (review.md) and the design failures met (failures.md) |
@@ -53,6 +55,8 @@ model (benches/otp_array.spice): each cell conducts 10 uA programmed or 1 uA bla
 - `make test`: the sign-off, `signoff run` on each configuration in signoff/. This is the test command; CI
   (`.ci/run`) builds everything from source, runs it and prints signoff/pending.
 - `make corners`, `make mismatch` (30 seeds of the read column at ss and ff, recorded in runs/), `make logic`.
+- `make seq` (power sequencing: six supply orders up and down, 1 us and 1 ms ramps, ss and ff) and `make esd-sweep`
+  (0.5 to 2 kV, crossed resistor and capacitor corners, -40 and 125 C): records in runs/, outside CI.
 
 The project needs **signoff**, the sign-off tool installed on this kind of machine (`signoff help`), besides
 ngspice 45, xschem, Icarus Verilog and the sky130A kit under $PDK_ROOT. Only a run whose last line is
@@ -61,31 +65,39 @@ signoff/pending, which CI prints.
 
 ## Results
 
-Every figure below is on the schematic (nothing is drawn or extracted yet), from the sign-off run **S3**:
-`signoff run signoff/runpadswitch.toml` on 2026-12-22 23:05 UTC, commit e88981f, verdict SIGNOFF OPEN;
-the ESD figures from **E1**, `make esd-check` on 2026-12-22 22:45 UTC (the sign-off refuses the ESD bench as the
-rows are locked: see signoff/pending). "Worst" is the worst of the five corners tt, ss, ff, sf, fs.
+Every figure below is on the schematic (nothing is drawn or extracted yet), from the sign-off run **S4**:
+`signoff run signoff/runpadswitch.toml` on 2026-12-23 01:15 to 01:22 UTC, commit a1bd993. Its verdict was SIGNOFF
+FAIL for one item only, the project's new row wake_thin_oxide, which was not in signoff/pending yet; it now is,
+with its figures, so the same tree gives SIGNOFF OPEN (CI prints the verdict). Mismatch figures are from **M2**
+(`make mismatch`, 01:38 UTC, a1bd993). "Worst" is the worst of the five corners tt, ss, ff, sf, fs.
 
 | row of the specification | limit | worst (corner) | run |
 |---|---|---|---|
-| wake-up to 32 bits latched and correct, 20 MHz | <= 500 ns | 397.4 ns (all corners) | S3 |
-| bits wrong after wake-up | 0 | 0 | S3 |
-| read column, 30 mismatch seeds at ss: bits wrong | 0 | 0 (smallest margin 19.1 %) | S3 |
-| program mode, 3.2 mA from the rail: VPP-to-rail drop | <= 250 mV | 141.0 mV (sf) | S3 |
-| I/O mode, VPP swept 0 to 5.4 V: rail from VDD | <= 100 mV | 16.6 mV (sf) | S3 |
-| ESD 1 kV, VDD floating: pad | <= 9 V | 6.23 V (fs) | E1 |
-| ESD 1 kV, VDD floating: OTP rail | <= 1.0 V | 0.24 V (ff) | E1 |
-| VPP ramp 0 to 5.4 V in 10 us, VDD on: clamp current | <= 100 uA | 1.59 uA (sf) | S3 |
-| power-down current, VPP = VDD | <= 10 uA | 5.07 uA (ff), sequencer not counted | S3 |
-| active read current, typical | <= 400 uA | 250.2 uA (tt), sequencer not counted | S3 |
-| stretch: wake-up within 250 ns | <= 250 ns | 397.4 ns: missed | S3 |
-| stretch: ESD 2 kV pad / rail | <= 9 V / 1.0 V | 6.81 V (ff) / 0.33 V (ff) | E1 |
+| wake-up to 32 bits latched and correct, 20 MHz | <= 500 ns | 397.4 ns (all corners) | S4 |
+| bits wrong after wake-up | 0 | 0 | S4 |
+| read column, 30 mismatch seeds at ss: bits wrong | 0 | 0 (smallest reference margin 18.5 %, trip margin 14.7 %) | S4, M2 |
+| program mode, 3.2 mA from the rail: VPP-to-rail drop | <= 250 mV | 141.0 mV (sf) | S4 |
+| I/O mode, VPP swept 0 to 5.4 V: rail from VDD | <= 100 mV | 16.6 mV (sf) | S4 |
+| ESD 1 kV, VDD floating: pad | <= 9 V | 6.23 V (fs) | S4 |
+| ESD 1 kV, VDD floating: OTP rail | <= 1.0 V | 0.24 V (ff) | S4 |
+| VPP ramp 0 to 5.4 V in 10 us, VDD on: clamp current | <= 100 uA | 1.59 uA (sf) | S4 |
+| power-down current, VPP = VDD | <= 10 uA | 5.55 uA (ff), sequencer not counted | S4 |
+| active read current, typical | <= 400 uA | 241.4 uA (tt), sequencer not counted | S4 |
+| stretch: wake-up within 250 ns | <= 250 ns | 397.4 ns: missed | S4 |
+| stretch: ESD 2 kV pad / rail | <= 9 V / 1.0 V | 6.81 V (ff) / 0.33 V (ff) | S4 |
 | model against transistors, sense settling | <= 15 % | not built | - |
-| sequencer bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | S3 |
+| sequencer bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | S4 |
 | sequencer OpenROAD flow (DRC, antennas, slack at slow and fast) | as the specification | not built | - |
 
-The project's own rows (second review of the plan) were met at every corner in S3: a pattern written into a
-blank array and read back without a reset (0 wrong bits, READY cleared by program mode), 3.2 mA drawn while the
-program drop is measured, the rail back at VDD after program mode with PD still high (at most 0.005 mV off), no
-cell changed by any bench, and 2 ns VPP edges during a read (0 wrong bits, rail at most 67.1 mV from VDD at sf).
-What is open stands in signoff/pending, and each finding of the design review is in docs/review.md with its run.
+The project's own rows were met at every corner in S4, but one: a pattern written into a blank array and read back
+without a reset (0 wrong bits, READY cleared by program mode), 3.2 mA drawn while the program drop is measured, the
+rail back at VDD after program mode (at most 0.005 mV off), no cell changed by any bench, 2 ns VPP edges during a
+read (0 wrong bits, rail at most 67.1 mV from VDD at sf), an unselected cell in program mode at most 1.80 V from
+its bit line (the program inhibit; limit 2.0 V), every sense amplifier's trip point at least 21.2 % of the cell
+current from the nearer cell level, and 4.5 sigma of that trip point inside the cell levels at ss and ff (sigma /
+mean 0.161 and 0.147). The one missed: the largest voltage across a thin-oxide device, 2.084 V at ff and 2.087 V
+at sf against 1.98 V (1.925 V at tt), open after three recorded attempts (signoff/pending, docs/failures.md).
+The planted fault (the program inhibit driven from the wrong phase) is caught. The records: power sequencing
+(runs/seq.txt: no cell programmed in 24 cases), the ESD sweep (runs/esd_sweep.txt: pad at most 6.96 V, rail at
+most 0.31 V), mismatch (runs/mismatch.txt). What is open stands in signoff/pending, and each finding of the design
+reviews is in docs/review.md with its run.

@@ -87,3 +87,46 @@ corner that gave them; "run folder" decks were block-level decks used while desi
   bench. After: bit_errors = 0 (`wake`, tt).
 - **Logic bench false failure.** PROG_EN reported 376 ns after the read path went off, because the bench read its
   1 ns monitor before it had updated. Fix: wait 1 ns before the check. After: 100 ns (two cycles).
+
+## Corners and mismatch (review of the first cut, 2026-12-23)
+
+Figures below come from `signoff sim` runs on 2026-12-23 between 00:30 and 01:10 UTC, on the working tree that
+became b44343e, one bench at one corner (30 seeds where a note says so); their folders were not kept.
+
+- **Unselected cells unprotected in program mode (RC1).** The review found that a blank cell beside a programmed
+  one keeps nearly 4 V across it. Cause: nothing drove the bit lines that were not being programmed. Fix: the
+  program inhibit in progdrv (MPH1, MPH2), enabled by PMB from a new PROG_EN shifter. After: unsel_vmax_v =
+  1.80 V at ff, VPP - VDD (`prog`); with the inhibit driven from the wrong phase (the planted fault) the figure
+  is 5.45 V at ff.
+- **The stress figure first counted reads.** `prog` printed unsel_vmax_v = 2.76 V at tt. Cause: a read with VPP
+  high raises the word line to H = VPP, and the sense clamp holds BL near 0.5 V; that is a read, not an unselected
+  cell in program mode. Fix: the figure counts only while PROG_EN is high. After: 1.65 V at tt.
+- **Thin oxide still overstressed after the load went to 5 V (RC2, attempt 1).** Load pair MPR/MPL in 5 V oxide
+  (8/1): wake.thin_vmax_v = 2.149 V at ff. Cause, read from a transient at ff: the latch's input node A, driven by
+  the small 5 V inverter, rose to 2.04 V when SAE's edge switched the master gate (charge injection) and fell to
+  -0.105 V when MNS pulled SN from 1.98 V to 0 in 0.2 ns at the end of a read (Miller kick); each level shifter's
+  INB reached 2.003 V on its own input edge. Attempt 2 (input inverter 4/0.5 and 2/0.5, MNS 0.42/2): 2.045 V at
+  ff (A 2.016 to -0.025 V, INB up to 2.005 V); the larger inverter loads SN, so only the weak MNS was kept
+  (sign-off run S4: 2.084 V at ff, 2.087 V at sf, 1.925 V at tt). Attempt 3 (the latch's input transmission gate
+  replaced by a clocked inverter, so that A drives gates only, and each shifter's input inverter in 5 V oxide, so
+  that INB meets no thin device), `wake` at sf: A stayed within -0.027 to 1.987 V, but the clocked inverter's inner
+  node reached 2.22 V and the master node M 2.07 V, nodes that only thin devices touch (clock coupling and charge
+  sharing); not kept. Cause common to the three: at ff and sf VCC is 1.98 V, the thin devices' own limit, and
+  every node that switching thin CMOS drives overshoots its rail by tens of millivolts on a fast edge. The row
+  stays open (signoff/pending, wake_thin_oxide).
+- **5 V load pair slowed the read (bit errors under mismatch).** With MPR/MPL 8/1 in 5 V oxide, `column_mc` at ss
+  over 30 seeds gave 2 bit errors (seed 5); with 16/4 and MN1/MN2 16/2, 7 bit errors in 11 seeds; with 8/2 and
+  12/3, 2 errors each. Cause, read from seed 5: a blank bit after a programmed one rose too slowly, because the
+  bit line of the 10 uA cell had floated up to 2.2 V (the input cascode MC1, with its source at 1.0 V, could not
+  pass 10 uA at its VCAS of 2.29 V under body effect) and discharged through the amplifier as extra cell current
+  for 15 ns; larger mirrors added capacitance to SN and D1. Fix: MD2 0.5/2 (VCAS up 0.3 V: BL stays at 0.9 to
+  1.04 V), MN1/MN2 back to 8/1, MPR/MPL 4/4 (the least drain on SN). After: 0 bit errors in 30 seeds at ss and
+  at ff; with 8/2 the ff run had 1 bit error (seed 4).
+- **A seed reproduced by hand gave another draw.** ngspice run on a copied sample deck read 0 bit errors where
+  the sign-off's run of the same deck gave 2. Cause: the sign-off's .spiceinit sets ngbehavior=hsa, which changes
+  how the kit's mismatch parameters are drawn. Fix: copy its .spiceinit beside any deck rerun by hand;
+  records/esd_sweep.sh writes the same settings.
+- **An ESD sweep run hung.** The plain ngspice deck of 2 kV, res low, cap high, 125 C stalled at 9.15 ns for
+  16 minutes. Cause: the deck ran without the sign-off's settings (ngbehavior=hsa among them). Fix: the sweep
+  writes them into its .spiceinit, and each run has a 20-minute limit that fails the record. After: it ends in
+  under a minute.

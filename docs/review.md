@@ -1,37 +1,44 @@
 # Review table
 
 The findings of the design review of the architecture (DR1 to DR15, "runpadswitch: design review of the
-architecture") and the cases of its second review, each with the bench or test that shows it closed, or marked
-open with the part of the work that will close it. Every figure names its run:
+architecture"), the cases of its second review, and the findings of the review of the first cut (RC1 to RC7, same
+document, section "Review of the first cut"), each with the bench or test that shows it closed, or marked open with
+the part of the work that will close it. Every figure names its run:
 
-- **S3** (the third whole sign-off run of the first cut): `signoff run signoff/runpadswitch.toml`,
-  2026-12-22 23:05 UTC, on commit e88981f (SIGNOFF OPEN; report in build/signoff/runpadswitch/, not committed).
-  All five corners unless a row says otherwise; the `column_mc` figures are its 30 mismatch seeds at ss. Every
-  figure is on the schematic: nothing is drawn or extracted yet.
-- **E1**: `make esd-check` (the `esd` bench at the five corners through `signoff sim`), 2026-12-22 22:45 UTC, on
-  the tree committed as 6815e4a; the pad switch and the `esd` deck are unchanged in e88981f.
-- **M1**: `make mismatch` (`column_mc`, 30 seeds at ss and at ff), 2026-12-22 22:52 UTC on commit 6815e4a, whose
-  read path is the same as S3's; recorded in runs/mismatch.txt.
+- **S4** (the fourth whole sign-off run, after the review of the first cut): `signoff run
+  signoff/runpadswitch.toml`, 2026-12-23 01:15 to 01:22 UTC, on commit a1bd993 (report in
+  build/signoff/runpadswitch/, not committed). Verdict SIGNOFF FAIL, for one item only: the new row wake_thin_oxide,
+  missed at ff and sf, was not yet in signoff/pending (it is now, with its figures); every other failing item was
+  listed. All five corners unless a row says otherwise; `column_mc` rows with samples are its 30 seeds at ss (and
+  at ff for column_trip_sigma). Every figure is on the schematic: nothing is drawn or extracted yet.
+- **M2**: `make mismatch` (`column_mc`, 30 seeds at ss and at ff), 2026-12-23 01:38 UTC on a1bd993, recorded in
+  runs/mismatch.txt.
+- **E2**: `make esd-sweep` (16 plain ngspice runs of `esd`: 0.5, 1, 1.5, 2 kV; res high with cap low and res low
+  with cap high; typical devices; -40 and 125 C), 2026-12-23 01:41 UTC on a1bd993, recorded in runs/esd_sweep.txt.
+- **Q1**: `make seq` (`seq`: six supply orders up and down, 1 us and 1 ms ramps, ss and ff), 2026-12-23 01:43 UTC on 3ead7c5, recorded
+  in runs/seq.txt.
+- **S3, E1, M1** (first cut, 2026-12-22, on e88981f and 6815e4a): the runs the figures of the first cut came from;
+  kept below only where a row was not run again.
 - **F1**: block decks in the first cut's design folders (not kept in the project), 2026-12-22, five corners. These
   figures were read from those runs and have not been repeated by a project bench.
 
 | # | finding | shown by | figures and run | status |
 |---|---|---|---|---|
-| DR1 | sense node must reach the core-supply latch | `wake` prints SN at the strobes, SN's highest value and the largest voltage across a thin-oxide device; `column_mc` prints SN at the strobes under mismatch | blank SN at the strobe >= 1.595 V, programmed SN <= 0.156 V, SN at most 1.994 V at ff (VCC 1.98 V) (S3, `wake`); under mismatch at ss a blank SN down to 1.217 V (S3, `column_mc`); thin-oxide devices up to 2.16 V at ff, 2.12 V at sf, 2.00 V at tt (S3, `wake` thin_vmax_v) | SN levels closed at the corners. Open: a blank SN of 1.217 V under mismatch at ss, under the 0.8 x VCC = 1.30 V budget, though it still read right (`sense_margin_mismatch`); SN dips to -0.15 V as the column starts, so the thin load sees more than 1.98 V (`thin_oxide_transient`) |
-| DR2 | wake timeline undercounted | `wake`, four wakes at both extreme PD phases and VPP 0 and 5.4 V, prints the wake time, bias 90 % time and the slowest word-line-to-SN time | t_wake 397.4 ns at every corner; bias 90 % 18.9 to 34.2 ns; word line to SN 16.2 to 23.1 ns (S3) | closed |
-| DR3 | program mode could not select a cell | `prog` programs 0xFF into byte 1 through the cell path; `writeread` programs 0xA55A0FF0 byte by byte and reads it back | drop 82.5 to 141.0 mV with 3.2 mA drawn, worst at sf; writeread bit errors 0 (S3) | closed |
-| DR4 | TRIM torn by a re-read or PD mid-read | logic bench raises PD in every cycle 0 to 10 of a read, early and late in the cycle | TRIM always the whole old or the whole new word; 489 passed, 0 failed (S3, `logic`) | closed |
-| DR5 | fast VPP edges fire the clamp, turn P1 on | `io` (pad switch, 2 ns edges both ways after the sweep); `io_read` (whole macro, 2 ns edges both ways during a read) | edge rail deviation 26.7 to 45.3 mV (`io`) and 29.1 to 67.1 mV (`io_read`), clamp current at most 5.6 uA, bits right, no false program (S3); G1 at most 0.11 V with VDD at 2.5 V on 2 ns edges (F1) | closed |
-| DR6 | VCC absent leaves the shifters undefined | supply keeper (supkeep) and the KEEP input of every level shifter are built; the `seq` power-sequencing bench is not | keeper trips at VCC 0.88 to 1.25 V, not 1.2 V (F1) | open: `make seq` not built (pending `seq_power_sequencing`); keeper threshold open (`supkeep_vcc_threshold`) |
-| DR7 | ESD: the OTP rail follows the pad before P2 turns off | `esd` prints min(C1 - VPP), max(VPP - G1) and the peak of VDD | rail at most 0.24 V at 1 kV and 0.33 V at 2 kV; C1 - VPP down to -1.09 V; VPP - G1 up to 5.30 V; VDD peak at most 0.12 V (E1) | rail limit closed; G1 lags the pad by more than \|Vtp\| in the first 2 ns (open, `esd_g1_lag`) |
-| DR8 | program entry and exit race the read path | `prog` enters program mode with PD and PROG rising together in the middle of a read; logic bench checks the order | false programs 0 at every corner; charge back into VDD 0.34 to 0.73 pC at entry (S3); dead time 0.94 to 1.49 ns at entry, 4.0 to 9.4 ns at exit (F1); PROG_EN two cycles after the read path is off, read path off two cycles after PROG_EN falls (S3, `logic`) | closed. The exit charge (8.0 to 9.5 pC) is mostly the rail capacitance returning from VPP to VDD, not shoot-through |
-| DR9 | a reset while PD is low loses the trims | logic bench resets in every cycle 0 to 11 of a read with PD low | READY and the right pattern within 400 ns each time (S3, `logic`) | closed |
-| DR10 | detector RC corners misjudged | `make esd-sweep` (crossed RC and temperature) | not run | open: `esd_sweep` pending |
-| DR11 | the sequencer's power-down current not counted | clock gate built in the sequencer (rpsw_cg), checked by the logic bench | the clock stops in idle power-down and runs during PROG and PROG_EN (S3, `logic`); `pd` and `active` count no sequencer current | open: gate-level sequencer current (`sequencer_supply_current`) and its planted fault (`fault_logic`) pending |
-| DR12 | ESD clamp lets go while the source still holds tens of volts | `esd` runs 3 us, prints the detector's release time and the source voltage then | at 1 kV the detector does not release within 3 us at any corner (source at most 0.81 V at 3 us); at 2 kV ff it releases at 1160 ns with 1.6 V left (E1) | closed at the five corners; the crossed-RC sweep (DR10) is open |
-| DR13 | untrimmed reference too close to the programmed cell | `wake` prints the smallest margin at every corner; `column_mc` under 30 seeds at ss (S3) and `make mismatch` at ss and ff (M1) | margin 24.7 to 39.7 % at the corners (S3, `wake`; row column_margin, at least 20 %, met at every corner by `column_mc`); 19.1 to 24.9 % in the 30 seeds at ss, 0 bit errors (S3, `column_mc`); 20.7 to 28.9 % in the 30 seeds at ff, 0 bit errors (M1) | open under mismatch: 19.1 % against 20 % in one seed at ss (`sense_margin_mismatch`) |
-| DR14 | pd and active measured the wrong quantity | `pd` settles 6 us from a reset in power-down and averages the last 1 us; `pd` and `active` print each supply and the sum of magnitudes | pd 0.19 to 5.07 uA (ff: VDD 0.35, VCC 4.21, VPP 0.51 uA); active 250.2 uA at tt (VDD 175.4, VCC 74.7) (S3) | closed but for the check against a 1 ms run at ff, not run yet |
-| DR15 | sf and fs meant the reverse | corners as the locked limits file sets them; `prog` worst at sf | drop 141.0 mV at sf, the largest (S3) | closed |
+| DR1 | sense node must reach the core-supply latch | `wake` prints SN at the strobes, SN's highest value and the largest voltage across a thin-oxide device; `column_mc` prints SN at the strobes under mismatch | blank SN at the strobe >= 1.510 V, programmed SN <= 0.288 V, SN at most 2.008 V at sf (VCC 1.98 V) (S4, `wake`); under mismatch a blank SN down to 1.227 V at ss and a programmed SN up to 0.912 V at ff, every bit right (M2); thin-oxide span 1.925 V at tt, 2.084 V at ff, 2.087 V at sf (S4, wake_thin_oxide) | SN levels closed at the corners and under mismatch (bits right). Open: the thin-oxide rule at ff and sf (`runpadswitch:spec:wake_thin_oxide`, see RC2) |
+| DR2 | wake timeline undercounted | `wake`, four wakes at both extreme PD phases and VPP 0 and 5.4 V, prints the wake time, bias 90 % time and the slowest word-line-to-SN time | t_wake 397.4 ns at every corner; bias 90 % 18.9 to 34.1 ns; word line to SN 18.1 to 28.8 ns (S4) | closed |
+| DR3 | program mode could not select a cell | `prog` programs 0xFF into byte 1 and 0x5A into byte 2 through the cell path; `writeread` programs 0xA55A0FF0 byte by byte and reads it back | drop 82.5 to 141.0 mV with 3.2 mA drawn, worst at sf; writeread bit errors 0 (S4) | closed |
+| DR4 | TRIM torn by a re-read or PD mid-read | logic bench raises PD in every cycle 0 to 10 of a read, early and late in the cycle | TRIM always the whole old or the whole new word; 0 failures (S4, `logic`) | closed |
+| DR5 | fast VPP edges fire the clamp, turn P1 on | `io` (pad switch, 2 ns edges both ways after the sweep); `io_read` (whole macro, 2 ns edges both ways during a read) | edge rail deviation 26.7 to 45.2 mV (`io`) and 29.1 to 67.1 mV (`io_read`), clamp current at most 5.6 uA, bits right, no false program (S4); G1 at most 0.11 V with VDD at 2.5 V on 2 ns edges (F1) | closed |
+| DR6 | VCC absent leaves the shifters undefined | supply keeper (supkeep) and the KEEP input of every level shifter; `make seq`: pad switch, read path and array, every core-domain input from a kit buf_2 on VCC at its reset level, six supply orders up and down, 1 us and 1 ms ramps, ss and ff | no cell programmed in any of the 24 cases; the rail never above the corner's VDD by more than 1.5 mV; highest word line 0.71 V (ss) and 0.29 V (ff) where VPP rises in 1 us before VDD, at most 0.22 V with 1 ms ramps; the clamp fires (about 1 A from the bench's ideal source) when VPP rises in 1 us before VDD, at most 0.75 uA with 1 ms ramps (Q1); keeper trips at VCC 0.88 to 1.25 V (F1), inside the corrected window of 0.8 to 1.5 V | no false program or rail fault closed; open: word lines above DR6's 0.3 V on a 1 us VPP-first rise (`dr6_wordline_vcc_absent`) |
+| DR7 | ESD: the OTP rail follows the pad before P2 turns off | `esd` prints min(C1 - VPP), max(VPP - G1) and the peak of VDD | rail at most 0.24 V at 1 kV and 0.33 V at 2 kV; C1 - VPP down to -1.02 V; VPP - G1 up to 5.17 V at 1 kV and 5.30 V at 2 kV; VDD peak at most 0.10 V at 1 kV (S4); rail at most 0.31 V over the crossed RC sweep (E2) | rail limit closed; G1 lags the pad by more than \|Vtp\| in the first nanoseconds (open, `esd_g1_lag`) |
+| DR8 | program entry and exit race the read path | `prog` enters program mode with PD and PROG rising together in the middle of a read; logic bench checks the order | false programs 0 at every corner; charge back into VDD 0.19 to 0.51 pC at entry (S4); dead time 0.94 to 1.49 ns at entry, 4.0 to 9.4 ns at exit (F1); PROG_EN two cycles after the read path is off, read path off two cycles after PROG_EN falls (S4, `logic`) | closed. The exit charge (8.2 to 9.5 pC, S4) is mostly the rail capacitance returning from VPP to VDD, not shoot-through |
+| DR9 | a reset while PD is low loses the trims | logic bench resets in every cycle 0 to 11 of a read with PD low | READY and the right pattern within 400 ns each time (S4, `logic`) | closed |
+| DR10 | detector RC corners misjudged | `make esd-sweep`: 0.5, 1, 1.5, 2 kV, res high with cap low and res low with cap high, -40 and 125 C | pad at most 6.96 V and rail at most 0.31 V (2 kV, 125 C); the detector holds through the 3 us run in all 16 cases (source at most 0.63 V at 3 us) (E2) | closed for typical devices; the crossed RC at the process corners is not run (the kit's crossed sections are typical), and the on-time's dependence on the NMOS threshold is open (`find_esdclamp_ontime_vth`) |
+| DR11 | the sequencer's power-down current not counted | clock gate built in the sequencer (rpsw_cg), checked by the logic bench | the clock stops in idle power-down and runs during PROG and PROG_EN (S4, `logic`); `pd` and `active` count no sequencer current | open: gate-level sequencer current (`sequencer_supply_current`) and its planted fault (`fault_logic`) pending |
+| DR12 | ESD clamp lets go while the source still holds tens of volts | `esd` runs 3 us, prints the detector's release time and the source voltage then | at 1 kV the detector does not release within 3 us at any corner; at 2 kV ff it releases at 1160 ns with 1.6 V left (S4); no release within 3 us in the crossed sweep (E2); a 1 us VPP rise without VDD fires the clamp, a 1 ms one does not (Q1), the figure the datasheet will give | closed |
+| DR13 | untrimmed reference too close to the programmed cell | `wake` prints the smallest margin at every corner; `column_mc` prints the reference margin and, since RC3, each amplifier's trip margin, at every corner and under 30 seeds at ss and ff | reference margin 21.0 to 38.6 % at the corners (S4, `wake`); trip margin 21.2 to 40.8 % at the corners (S4, column_trip_margin); under 30 seeds: reference margin down to 18.5 % (ss) and 21.9 % (ff), trip margin down to 14.7 % (ss) and 16.7 % (ff), 0 bit errors, sigma / mean of one amplifier's trip margin 0.161 (ss) and 0.147 (ff) against 1 / 4.5 (M2, S4) | bits and the 4.5-sigma spread closed; open: 20 % under mismatch (`sense_margin_mismatch`) |
+| DR14 | pd and active measured the wrong quantity | `pd` settles 6 us from a reset in power-down and averages the last 1 us; `pd` and `active` print each supply and the sum of magnitudes | pd 0.19 to 5.55 uA (ff: VDD 0.36, VCC 4.68, VPP 0.51 uA); active 241.4 uA at tt (VDD 170.6, VCC 70.8) (S4) | closed but for the check against a 1 ms run at ff, not run yet |
+| DR15 | sf and fs meant the reverse | corners as the locked limits file sets them; `prog` worst at sf | drop 141.0 mV at sf, the largest (S4) | closed |
 
 ## Second review of the plan
 
@@ -39,9 +46,32 @@ Six cases, found by reading the plan and the specification. Each is kept as a ro
 
 | case | what | outcome | shown by |
 |---|---|---|---|
-| 1 | entering power-down during the last byte could latch a byte read with the bias off and mark it valid | fixed: BIAS_EN = (not PD and not program) or BUSY, where the register BUSY stays high from the start of a read until its copy or abort is complete | logic bench, PD raised in every cycle of a read (S3, `logic`); `prog` enters PD in the middle of a read on transistors |
-| 2 | after programming, the old trims stayed valid with READY high | fixed: the valid flag and READY clear when PROG_EN rises; TRIM holds | `writeread` now reads the blank array first, programs, and wakes without a reset: rows writeread_bits and writeread_ready_stale, 0 at every corner (S3) |
-| 3 | the clock was gated in the state where program mode starts and ends | fixed: the clock stops only when PD (synchronised) is high, PROG and PROG_EN are low and every count has ended; PD falling or PROG rising releases it at once | logic bench clock-gating cases (S3, `logic`); rows prog_exit_rail and writeread_exit_rail: the rail is at VDD after program exit with PD still high, at most 0.005 mV off (S3) |
-| 4 | programming could fail while every row passed | fixed: rows of the project's own configuration read writeread.bit_errors, false_programs in every macro bench, and the rail current while the drop is measured (prog_rail_current, at least 3.2 mA) | S3: 3.2 mA at every corner; the row caught a wrong measuring window while the bench was being written |
+| 1 | entering power-down during the last byte could latch a byte read with the bias off and mark it valid | fixed: BIAS_EN = (not PD and not program) or BUSY, where the register BUSY stays high from the start of a read until its copy or abort is complete | logic bench, PD raised in every cycle of a read (S4, `logic`); `prog` enters PD in the middle of a read on transistors |
+| 2 | after programming, the old trims stayed valid with READY high | fixed: the valid flag and READY clear when PROG_EN rises; TRIM holds | `writeread` now reads the blank array first, programs, and wakes without a reset: rows writeread_bits and writeread_ready_stale, 0 at every corner (S4) |
+| 3 | the clock was gated in the state where program mode starts and ends | fixed: the clock stops only when PD (synchronised) is high, PROG and PROG_EN are low and every count has ended; PD falling or PROG rising releases it at once | logic bench clock-gating cases (S4, `logic`); rows prog_exit_rail and writeread_exit_rail: the rail is at VDD after program exit with PD still high, at most 0.005 mV off (S4) |
+| 4 | programming could fail while every row passed | fixed: rows of the project's own configuration read writeread.bit_errors, false_programs in every macro bench, and the rail current while the drop is measured (prog_rail_current, at least 3.2 mA) | S4: 3.2 mA at every corner; the row caught a wrong measuring window while the bench was being written |
 | 5 | the supply-current rows leave out the sequencer | still open: d_cosim draws no supply current | listed as `sequencer_supply_current` in signoff/pending |
-| 6 | the wake bench missed the hardest PD phase and VPP level | fixed: `wake` runs both extreme PD phases at VPP 0 and 5.4 V; `column_mc` runs at the shortest bias time (first word line 100 ns after BIAS_EN) with H = 5.4 V; `io_read` checks the bits while VPP jumps | rows wake_time, wake_bits, column_mismatch_bits, column_bits, io_read_bits (S3) |
+| 6 | the wake bench missed the hardest PD phase and VPP level | fixed: `wake` runs both extreme PD phases at VPP 0 and 5.4 V; `column_mc` runs at the shortest bias time (first word line 100 ns after BIAS_EN) with H = 5.4 V; `io_read` checks the bits while VPP jumps | rows wake_time, wake_bits, column_mismatch_bits, column_bits, io_read_bits (S4) |
+
+## Review of the first cut
+
+Seven findings (RC1 to RC7), found by reading the first cut's netlists, device lists, benches and RTL, with short
+runs on copies. Each is kept as a row, a record or an open item of the project.
+
+| # | finding | fix | shown by | figures and run | status |
+|---|---|---|---|---|---|
+| RC1 | unselected bit lines float in program mode: a blank cell beside a programmed one keeps nearly 4 V | program inhibit in progdrv: MPH1 (gate PMB, program mode, from a new PROG_EN shifter to VDD) over MPH2 (gate EN) holds every bit line not being programmed at VDD | `prog` (0xFF into byte 1, then 0x5A into byte 2) and `writeread` print the largest VOTP - BL on an unselected cell while its word line is at 4 V or more in program mode, with blank cells at 10 nA on the odd bit lines and 1 uA on the even ones; rows prog_unselected_stress and writeread_unselected_stress (at most 2.0 V); planted fault inhibit_wrong_phase | 1.50 to 1.80 V at every corner, that is VPP - VDD, for the 10 nA and the 1 uA cells alike (S4); the planted fault fails prog_unselected_stress (S4, faults; 5.45 V at ff in a design run, docs/failures.md) | closed |
+| RC2 | a thin-oxide device sees 2.16 V at every wake at ff | SN's and PR's devices in 5 V oxide (load pair MPR/MPL 4/4); the SN hold MNS weak (0.42/2); three attempts recorded in docs/failures.md | row wake_thin_oxide on `wake`: span of VCC, VSS and every node that thin devices share with 5 V ones (each latch's A, each shifter's INB) | 1.925 V at tt, 1.819 V at ss, 1.812 V at fs; 2.084 V at ff and 2.087 V at sf, where VCC itself is 1.98 V (S4) | open at ff and sf (`runpadswitch:spec:wake_thin_oxide`): the remaining overshoot is the thin gates' own switching on fast edges; the owner of the architecture is asked how the rule counts it |
+| RC3 | the sense margin under mismatch left out the comparator | `column_mc` finds each amplifier's trip current (a test current into BL, 0 to 12 uA and back in 1 us each way, the mean of the two crossings of the latch's input inverter) | rows column_trip_margin (at least 20 % at every corner) and column_trip_sigma (sigma / mean of amplifier 0's trip margin over 30 seeds at ss and ff, at most 1 / 4.5); `make mismatch` | trip margin 21.2 to 40.8 % at the corners; sigma / mean 0.161 at ss and 0.147 at ff, so the mean lies 6.2 and 6.8 sigma from the nearer cell level; the smallest trip margin in 240 amplifiers 14.7 % at ss (S4, M2). A run with a 4 us ramp moved the trip current at tt by 0.04 uA (design run, not kept) | closed; 20 % under mismatch stays open with DR13 |
+| RC4 | leaf schematics were written from device lists | each leaf redrawn in xschem with wires, signal flow left to right, supplies at the top, VSS at the bottom, reasons beside the devices; tools/schematics and its CI check removed | reading; each redrawn cell's netlist compared with the grid schematic's (ports, devices, terminals, sizes) | 0 differences in all ten cells (the eight unchanged cells against e012b7b's; senseamp and progdrv against netlists of their new device lists, senseamp once more at its final sizes) | closed |
+| RC5 | the ESD rows could not be judged as locked | the locked rows carry their reason; make esd-check and its CI step removed | `signoff run` judges esd_pad, esd_rail and the 2 kV stretch rows | pad 5.26 to 6.23 V and rail 0.13 to 0.24 V at 1 kV; 6.81 V and 0.33 V at 2 kV (S4) | closed |
+| RC6 | three budgets of the plan were infeasible | architecture, section 5: corrections 1 to 3 | correction 1 (well selector): `io` sweeps through the zone where the pair is off and `io_read` reads there on 2 ns edges; correction 2 (keeper window 0.8 to 1.5 V): keeper trip 0.88 to 1.25 V (F1) and `make seq`; correction 3 (per-block currents): the `pd` and `active` totals | rail 7.8 to 16.6 mV from VDD over the sweep, 67.1 mV at most on the edges, bits right (S4); keeper inside the window (F1, not repeated by a project bench); pd at most 5.55 uA, active 241.4 uA at tt (S4) | the pending rows wellsel_tracking, supkeep_vcc_threshold, bias_off_current and sense_amp_current are removed: each figure now holds against its corrected budget |
+| RC7 | power-down at ff 125 C is at risk once the sequencer counts | lean logic, the gate-level sequencer on the kit's cells in `pd` | not built in this issue | pd 5.55 uA at ff without the sequencer (S4), 0.48 uA more than S3 (the new PROG_EN shifter and the 5 V load pair); the Liberty estimate of the sequencer is 2.6 uA at 100 C | open, for the logic issue (`sequencer_supply_current`) |
+
+Found while drawing the leaf schematics (the helpers' notes, in cells they could not change; each is an open item
+in signoff/pending until a run settles it): the level shifter's contention when KEEP and IN are high together
+(`find_lvlshift_keep_contention`); the keeper's PK conducting whenever H exceeds VDD + |Vtp|
+(`find_supkeep_pk_current`); the clamp's on-time following the NMOS threshold (`find_esdclamp_ontime_vth`); the
+bias resistor's width outside the kit's characterised set (`find_bias_r1_width`); the sense latch's hold at the
+SAE edge (`find_senselatch_hold`). Two notes were only text and are mended in the sheets: the pull-up's C1 load
+(about 2.5 pF, not 2) and its rail capacitor (about 3.6 pF, not 4).
