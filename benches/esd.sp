@@ -5,7 +5,6 @@
 * 3000 if it never does), v_source_release_v (the HBM capacitor at release), c1_minus_vpp_min_v,
 * vpp_minus_g1_max_v, vdd_peak_v.
 .param hbm_kv=1
-.include $ROOT/netlist/padsw_core.spice
 .include $ROOT/netlist/padswitch.spice
 CHBM hv 0 100p
 .ic v(hv)={hbm_kv*1000}

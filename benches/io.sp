@@ -3,7 +3,6 @@
 * for the OTP array. Figures: rail_dev_mv (largest |VOTP - VDD| during the slow sweep), edge_rail_dev_mv (the
 * same around the 2 ns edges), i_clamp_max_ua (largest drain current of the clamp N1, read from the three
 * N1 devices' own drain-current vectors, so no other path in VPP is counted).
-.include $ROOT/netlist/padsw_core.spice
 .include $ROOT/netlist/padswitch.spice
 VDD vdd 0 {vdd}
 VCC vcc 0 {vcc}

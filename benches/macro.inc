@@ -3,7 +3,6 @@
 * The including deck sets .param P0..P3 (preset bytes of the array), T0..T3 (the bytes it expects at the end),
 * ILO (the blank-cell read current on the odd bit lines: 1u, or a blank cell's low end),
 * and drives the nodes vpp, clk, rst_n, pd, prog, pa0, pa1, pdin0..pdin7, pwe.
-.include $ROOT/netlist/padsw_core.spice
 .include $ROOT/netlist/padswitch.spice
 .include $ROOT/netlist/readcol.spice
 .include $ROOT/netlist/readpath.spice

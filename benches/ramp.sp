@@ -1,6 +1,5 @@
 * ramp: VPP 0 -> 5.4 V in 10 us with VDD and VCC powered, 20 us. Figure: i_clamp_max_ua, the largest drain
 * current of the clamp N1 (the three N1 devices' own drain-current vectors). PROG_EN = 0, 4 pF on VOTP.
-.include $ROOT/netlist/padsw_core.spice
 .include $ROOT/netlist/padswitch.spice
 VDD vdd 0 {vdd}
 VCC vcc 0 {vcc}

@@ -22,7 +22,6 @@ seq: power sequencing of the pad switch and the read path, VDD VCC VPP raised an
 .param td_dn={tramp*(10 + 2*posd)} tc_dn={tramp*(10 + 2*posc)} tp_dn={tramp*(10 + 2*posp)}
 .param tstop={tramp*17}
 .param P0=240 P1=15 P2=90 P3=165
-.include $ROOT/netlist/padsw_core.spice
 .include $ROOT/netlist/padswitch.spice
 .include $ROOT/netlist/readcol.spice
 .include $ROOT/netlist/readpath.spice

@@ -36,7 +36,7 @@ vvpps vpp_src 0 pwl(0 0 1600n 0 1700n 5.4)
 + v(xdut.xrp.xcol.sn4) v(xdut.xrp.xcol.sn5) v(xdut.xrp.xcol.sn6) v(xdut.xrp.xcol.sn7)
 + v(xdut.xrp.xcol.xsl0.a) v(xdut.xrp.xcol.xsl1.a) v(xdut.xrp.xcol.xsl2.a) v(xdut.xrp.xcol.xsl3.a)
 + v(xdut.xrp.xcol.xsl4.a) v(xdut.xrp.xcol.xsl5.a) v(xdut.xrp.xcol.xsl6.a) v(xdut.xrp.xcol.xsl7.a) v(vcc)
-+ v(xdut.xrp.xlsb.inb) v(xdut.xrp.xlsm.inb) v(xdut.xpad.xcore.xls.inb)
++ v(xdut.xrp.xlsb.inb) v(xdut.xrp.xlsm.inb) v(xdut.xpad.xcore.xls_inb)
 + v(xdut.xrp.xlsw0.inb) v(xdut.xrp.xlsw1.inb) v(xdut.xrp.xlsw2.inb) v(xdut.xrp.xlsw3.inb)
 + v(xdut.xrp.xlsp0.inb) v(xdut.xrp.xlsp1.inb) v(xdut.xrp.xlsp2.inb) v(xdut.xrp.xlsp3.inb)
 + v(xdut.xrp.xlsp4.inb) v(xdut.xrp.xlsp5.inb) v(xdut.xrp.xlsp6.inb) v(xdut.xrp.xlsp7.inb)
@@ -80,9 +80,10 @@ let snall = snall * (snall ge v(xdut.xrp.xcol.sn6)) + v(xdut.xrp.xcol.sn6) * (sn
 let snall = snall * (snall ge v(xdut.xrp.xcol.sn7)) + v(xdut.xrp.xcol.sn7) * (snall lt v(xdut.xrp.xcol.sn7))
 let snmax = vecmax(snall)
 * span of the thin-oxide devices' nodes: VCC, VSS, each latch's A and each level shifter's INB
+* (the pad-switch core is its extracted, flat netlist, where the PROG_EN shifter's INB is the net xls_inb)
 let thinhi = vecmax(v(vcc))
 let thinlo = 0
-foreach node xrp.xcol.xsl0.a xrp.xcol.xsl1.a xrp.xcol.xsl2.a xrp.xcol.xsl3.a xrp.xcol.xsl4.a xrp.xcol.xsl5.a xrp.xcol.xsl6.a xrp.xcol.xsl7.a xrp.xlsb.inb xrp.xlsm.inb xpad.xcore.xls.inb xrp.xlsw0.inb xrp.xlsw1.inb xrp.xlsw2.inb xrp.xlsw3.inb xrp.xlsp0.inb xrp.xlsp1.inb xrp.xlsp2.inb xrp.xlsp3.inb xrp.xlsp4.inb xrp.xlsp5.inb xrp.xlsp6.inb xrp.xlsp7.inb
+foreach node xrp.xcol.xsl0.a xrp.xcol.xsl1.a xrp.xcol.xsl2.a xrp.xcol.xsl3.a xrp.xcol.xsl4.a xrp.xcol.xsl5.a xrp.xcol.xsl6.a xrp.xcol.xsl7.a xrp.xlsb.inb xrp.xlsm.inb xpad.xcore.xls_inb xrp.xlsw0.inb xrp.xlsw1.inb xrp.xlsw2.inb xrp.xlsw3.inb xrp.xlsp0.inb xrp.xlsp1.inb xrp.xlsp2.inb xrp.xlsp3.inb xrp.xlsp4.inb xrp.xlsp5.inb xrp.xlsp6.inb xrp.xlsp7.inb
   let nmax = vecmax(v(xdut.$node))
   let nmin = vecmin(v(xdut.$node))
   if nmax gt thinhi

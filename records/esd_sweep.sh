@@ -3,9 +3,11 @@
 # corners (res high with cap low, res low with cap high; typical devices, as the kit's hl and lh sections) at
 # -40 and 125 C. The sign-off takes res and cap only both high or both low, so these 16 runs are plain ngspice
 # decks: the kit's model files as signoff loads them for a corner, with the crossed res and cap parameters, the
-# netlisted leaf cells, and benches/esd.sp with its kV set. Prints one line a run; the caller records it.
-# usage: records/esd_sweep.sh OUTDIR     (from the project root, after make build)
+# netlisted leaf cells, the extracted pad-switch core (signoff extract, as the sign-off simulates it), and
+# benches/esd.sp with its kV set. Prints one line a run; the caller records it.
+# usage: records/esd_sweep.sh OUTDIR     (from the project root, after make build and make extract)
 set -euo pipefail
+[ -s build/extracted/padsw_core.spice ] || { echo "no build/extracted/padsw_core.spice: run make extract first"; exit 1; }
 out=${1:?usage: records/esd_sweep.sh OUTDIR}
 lib=$PDK_ROOT/sky130A/libs.tech/combined
 mkdir -p "$out"
@@ -27,7 +29,7 @@ for kv in 0.5 1 1.5 2; do for rc in high:low low:high; do for temp in -40 125; d
       echo ".include $lib/$f"
     done
     echo ".temp $temp"
-    for c in build/xschem/*.spice; do echo ".include $root/$c"; done
+    for c in build/xschem/*.spice build/extracted/padsw_core.spice; do echo ".include $root/$c"; done
     sed -e "s|^\.param hbm_kv=.*|.param hbm_kv=${kv}|" -e "s|\$ROOT|$root|g" benches/esd.sp
   } > "$out/$name.sp"
   cases+=("$name")

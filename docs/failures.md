@@ -130,3 +130,23 @@ became b44343e, one bench at one corner (30 seeds where a note says so); their f
   16 minutes. Cause: the deck ran without the sign-off's settings (ngbehavior=hsa among them). Fix: the sweep
   writes them into its .spiceinit, and each run has a 20-minute limit that fails the record. After: it ends in
   under a minute.
+
+## Layout of padsw_core (2026-12-23)
+
+- **A device drawn at nf times its width.** The first placement of the pass pair gave P1 as 20 fingers of
+  340 um. Cause: Magic's device generator takes w as the width of one finger, where the schematic's W is the
+  device's total. Fix: layout/padsw_core.tcl's `dev` takes the finger width (P1: 17 um x 20); every block was then
+  held to its leaf by LVS.
+- **Wells reached VSS only through the substrate.** The first full core matched in netgen, but the sign-off's LVS
+  found two devices whose source net met VSS only through the substrate: the pull-up's VSS lane lacked its via to
+  the VSS track, and the keeper's second p-tap (under its H-domain NMOS) had no metal to the VSS pin; Magic's
+  extraction merges every p-tap into the substrate node, so netgen could not see it. Fix: the via, and a met3 line
+  from that tap to the VSS lane.
+- **Slivers of the 5 V marker.** KLayout's DRC gave 20 hvi.2a errors (marker spacing under 0.7 um) in the keeper,
+  where Magic's DRC gave none. Cause: Magic derives the marker (hvi) cell by cell, so neighbouring device cells
+  left notches 0.025 to 0.22 um deep between their markers. Fix: the script flattens the core before writing the
+  GDS, so the marker is derived over the whole core at once.
+- **First top-level assembly: two rules of Magic's DRC.** A via2 array of the top cell overlapped the pass
+  group's own via2 on the VOTP strip (contacts may not partly overlap between cells), and the shifter's met3
+  stubs came within 1.34 um of the holding capacitor's plate (capm.11). Fix: the VOTP joint moved to a part of the
+  strip with no via, and the lanes under the shifter moved up 0.5 um.
