@@ -17,6 +17,15 @@ the part of the work that will close it. Every figure names its run:
   with cap high; typical devices; -40 and 125 C), 2026-12-23 01:41 UTC on a1bd993, recorded in runs/esd_sweep.txt.
 - **Q1**: `make seq` (`seq`: six supply orders up and down, 1 us and 1 ms ramps, ss and ff), 2026-12-23 01:43 UTC on 3ead7c5, recorded
   in runs/seq.txt.
+- **S5**: `signoff run signoff/runpadswitch.toml`, 2026-12-23 03:32 to 03:41 UTC, on the tree committed as
+  d4a44ac, with the pad-switch core extracted from its drawn layout (every other block on its schematic). Verdict
+  SIGNOFF OPEN. Figures named S5 are extracted; those named S4 are schematic.
+- **P1**: `signoff run signoff/padsw_core.toml` (the drawn core alone: DRC, LVS, extraction, its own row, the
+  planted layout fault), 2026-12-23 03:45 UTC on d4a44ac. Verdict SIGNOFF PASS.
+- **E3**: `make esd-sweep` as E2, with the extracted core, 2026-12-23 03:54 UTC on d4a44ac, recorded in
+  runs/esd_sweep.txt (E2's record is replaced).
+- **Q2**: `make seq` as Q1, with the extracted core, 2026-12-23 04:04 UTC on d4a44ac, recorded in runs/seq.txt
+  (Q1's record is replaced).
 - **S3, E1, M1** (first cut, 2026-12-22, on e88981f and 6815e4a): the runs the figures of the first cut came from;
   kept below only where a row was not run again.
 - **F1**: block decks in the first cut's design folders (not kept in the project), 2026-12-22, five corners. These
@@ -29,7 +38,7 @@ the part of the work that will close it. Every figure names its run:
 | DR3 | program mode could not select a cell | `prog` programs 0xFF into byte 1 and 0x5A into byte 2 through the cell path; `writeread` programs 0xA55A0FF0 byte by byte and reads it back | drop 82.5 to 141.0 mV with 3.2 mA drawn, worst at sf; writeread bit errors 0 (S4) | closed |
 | DR4 | TRIM torn by a re-read or PD mid-read | logic bench raises PD in every cycle 0 to 10 of a read, early and late in the cycle | TRIM always the whole old or the whole new word; 0 failures (S4, `logic`) | closed |
 | DR5 | fast VPP edges fire the clamp, turn P1 on | `io` (pad switch, 2 ns edges both ways after the sweep); `io_read` (whole macro, 2 ns edges both ways during a read) | edge rail deviation 26.7 to 45.2 mV (`io`) and 29.1 to 67.1 mV (`io_read`), clamp current at most 5.6 uA, bits right, no false program (S4); G1 at most 0.11 V with VDD at 2.5 V on 2 ns edges (F1) | closed |
-| DR6 | VCC absent leaves the shifters undefined | supply keeper (supkeep) and the KEEP input of every level shifter; `make seq`: pad switch, read path and array, every core-domain input from a kit buf_2 on VCC at its reset level, six supply orders up and down, 1 us and 1 ms ramps, ss and ff | no cell programmed in any of the 24 cases; the rail never above the corner's VDD by more than 1.5 mV; highest word line 0.71 V (ss) and 0.29 V (ff) where VPP rises in 1 us before VDD, at most 0.22 V with 1 ms ramps; the clamp fires (about 1 A from the bench's ideal source) when VPP rises in 1 us before VDD, at most 0.75 uA with 1 ms ramps (Q1); keeper trips at VCC 0.88 to 1.25 V (F1), inside the corrected window of 0.8 to 1.5 V | no false program or rail fault closed; open: word lines above DR6's 0.3 V on a 1 us VPP-first rise (`dr6_wordline_vcc_absent`) |
+| DR6 | VCC absent leaves the shifters undefined | supply keeper (supkeep) and the KEEP input of every level shifter; `make seq`: pad switch, read path and array, every core-domain input from a kit buf_2 on VCC at its reset level, six supply orders up and down, 1 us and 1 ms ramps, ss and ff | no cell programmed in any of the 24 cases; the rail never above the corner's VDD by more than 1.5 mV; highest word line 0.71 V (ss) and 0.29 V (ff) where VPP rises in 1 us before VDD, at most 0.22 V with 1 ms ramps (Q1, schematic); with the core extracted 0.96 V (ss) and 1.25 V (ff) there, at most 0.24 V with 1 ms ramps, no cell programmed (Q2); the clamp fires (about 1 A from the bench's ideal source) when VPP rises in 1 us before VDD, at most 0.75 uA with 1 ms ramps (Q1); keeper trips at VCC 0.88 to 1.25 V (F1), inside the corrected window of 0.8 to 1.5 V | no false program or rail fault closed; open: word lines above DR6's 0.3 V on a 1 us VPP-first rise (`dr6_wordline_vcc_absent`) |
 | DR7 | ESD: the OTP rail follows the pad before P2 turns off | `esd` prints min(C1 - VPP), max(VPP - G1) and the peak of VDD | rail at most 0.24 V at 1 kV and 0.33 V at 2 kV; C1 - VPP down to -1.02 V; VPP - G1 up to 5.17 V at 1 kV and 5.30 V at 2 kV; VDD peak at most 0.10 V at 1 kV (S4); rail at most 0.31 V over the crossed RC sweep (E2) | rail limit closed; G1 lags the pad by more than \|Vtp\| in the first nanoseconds (open, `esd_g1_lag`) |
 | DR8 | program entry and exit race the read path | `prog` enters program mode with PD and PROG rising together in the middle of a read; logic bench checks the order | false programs 0 at every corner; charge back into VDD 0.19 to 0.51 pC at entry (S4); dead time 0.94 to 1.49 ns at entry, 4.0 to 9.4 ns at exit (F1); PROG_EN two cycles after the read path is off, read path off two cycles after PROG_EN falls (S4, `logic`) | closed. The exit charge (8.2 to 9.5 pC, S4) is mostly the rail capacitance returning from VPP to VDD, not shoot-through |
 | DR9 | a reset while PD is low loses the trims | logic bench resets in every cycle 0 to 11 of a read with PD low | READY and the right pattern within 400 ns each time (S4, `logic`) | closed |
@@ -66,7 +75,7 @@ runs on copies. Each is kept as a row, a record or an open item of the project.
 | RC4 | leaf schematics were written from device lists | each leaf redrawn in xschem with wires, signal flow left to right, supplies at the top, VSS at the bottom, reasons beside the devices; tools/schematics and its CI check removed | reading; each redrawn cell's netlist compared with the grid schematic's (ports, devices, terminals, sizes) | 0 differences in all ten cells (the eight unchanged cells against e012b7b's; senseamp and progdrv against netlists of their new device lists, senseamp once more at its final sizes) | closed |
 | RC5 | the ESD rows could not be judged as locked | the locked rows carry their reason; make esd-check and its CI step removed | `signoff run` judges esd_pad, esd_rail and the 2 kV stretch rows | pad 5.26 to 6.23 V and rail 0.13 to 0.24 V at 1 kV; 6.81 V and 0.33 V at 2 kV (S4) | closed |
 | RC6 | three budgets of the plan were infeasible | architecture, section 5: corrections 1 to 3 | correction 1 (well selector): `io` sweeps through the zone where the pair is off and `io_read` reads there on 2 ns edges; correction 2 (keeper window 0.8 to 1.5 V): keeper trip 0.88 to 1.25 V (F1) and `make seq`; correction 3 (per-block currents): the `pd` and `active` totals | rail 7.8 to 16.6 mV from VDD over the sweep, 67.1 mV at most on the edges, bits right (S4); keeper inside the window (F1, not repeated by a project bench); pd at most 5.55 uA, active 241.4 uA at tt (S4) | the pending rows wellsel_tracking, supkeep_vcc_threshold, bias_off_current and sense_amp_current are removed: each figure now holds against its corrected budget |
-| RC7 | power-down at ff 125 C is at risk once the sequencer counts | lean logic, the gate-level sequencer on the kit's cells in `pd` | not built in this issue | pd 5.55 uA at ff without the sequencer (S4), 0.48 uA more than S3 (the new PROG_EN shifter and the 5 V load pair); the Liberty estimate of the sequencer is 2.6 uA at 100 C | open, for the logic issue (`sequencer_supply_current`) |
+| RC7 | power-down at ff 125 C is at risk once the sequencer counts | lean logic, the gate-level sequencer on the kit's cells in `pd` | not built in this issue | pd 5.55 uA at ff without the sequencer (S4), 0.48 uA more than S3 (the new PROG_EN shifter and the 5 V load pair); 6.96 uA with the core extracted (S5; see LY5); the Liberty estimate of the sequencer is 2.6 uA at 100 C | open, for the logic issue (`sequencer_supply_current`) |
 
 Found while drawing the leaf schematics (the helpers' notes, in cells they could not change; each is an open item
 in signoff/pending until a run settles it): the level shifter's contention when KEEP and IN are high together
@@ -75,3 +84,25 @@ in signoff/pending until a run settles it): the level shifter's contention when 
 bias resistor's width outside the kit's characterised set (`find_bias_r1_width`); the sense latch's hold at the
 SAE edge (`find_senselatch_hold`). Two notes were only text and are mended in the sheets: the pull-up's C1 load
 (about 2.5 pF, not 2) and its rail capacitor (about 3.6 pF, not 4).
+
+## Layout of the pad-switch core
+
+The core drawn as the architecture's layout of padsw_core asks (layout/padsw_core.tcl, one Magic Tcl script), checked
+on its own (signoff/padsw_core.toml) and put in place of its schematic in every macro bench. The keeper, pull-up
+and shifter blocks were first cuts by helpers, each held to its leaf by Magic's DRC and netgen before it was
+placed; the pass group and the top cell were drawn here.
+
+| # | item | how | shown by | figures and run | status |
+|---|---|---|---|---|---|
+| LY1 | pass pair and well selector in one H n-well at the VPP edge, double guard ring | P1, P2 (20 fingers of 17 um) and P5, P6 (4 of 15 um) in one n-well; an n+ ring to H inside it and an n+ spine between P1 and P2 (every p+ finger within 15 um of a tap), a p+ ring to VSS outside; their sources on a 6 um met3 VPP bus along the west edge | Magic DRC (latch-up rules LU.2 and LU.3 among them), KLayout DRC, LVS | 0 errors, LVS match (P1) | closed |
+| LY2 | cross-coupled pairs mirror-symmetric in one orientation | P5/P6 about x 24.72 in the pass group; P7/P8 and N4/N5 in the shifter; PC1/PC2 (and NC1/NC2) in the keeper; the pull-up's NAND pair placed as a mirror image (its halves differ in size by design) | reading the script and the picture | the routing of each pair differs in small ways (two cross-coupling wires on different tracks), noted in the script's comments | closed |
+| LY3 | program path wide enough for 3.2 mA at 125 C | met2 straps across the fingers: 3 x 2.6 um for VPP and for VOTP, 2 x 2.6 um for M; 6.5 um of met2 from the pass group to the pull-up's rail bus | core_prog_drop (the core alone at 3.2 mA) and prog_drop (the macro) | core 73.9 to 132.4 mV, worst at sf (P1); macro 132.3 mV at sf against 141.0 mV on the schematic (S5, S4) | closed |
+| LY4 | wells and substrate tied inside, ports labelled at the edge | n-taps in every n-well, p-taps beside every NMOS row, each joined by metal to its net; the ten ports labelled on metal at the core's edge | the sign-off's LVS, which refuses a device that reaches its net only through a well or the substrate | two such devices in the first full core (docs/failures.md), mended; LVS match (P1) | closed |
+| LY5 | every macro row on the extracted core | signoff/runpadswitch.toml lists padsw_core with its layout key (the leaves only it uses leave the list); benches no longer include its schematic | `signoff run` on every macro bench at every corner | every row met as on the schematic but wake_thin_oxide (2.087 V at sf, unchanged); larger with the extracted core: io_read's edge rail 82.8 mV (67.1 mV, S4), the ESD rail 0.32 V at 1 kV and 0.42 V at 2 kV (0.24 and 0.33 V), pd 6.96 uA at ff (5.55 uA) (S5) | closed; the pd rise is open (`pd_vcc_extracted_rise`) |
+| LY6 | a planted layout fault | tests/faults/pass_gate_on_c1.patch: P2's upper gate row joined to the C1 route above it | [[fault]] in signoff/padsw_core.toml, fails lvs | caught: C1 and G1 one net (P1) | closed |
+
+LY5's power-down rise: the 1.4 uA more at ff is all drawn from VCC. The core's only DC path from VCC, the PROG_EN
+shifter's thin inverter, carries 0.2 nA there, and the core's outputs (KEEP_H, KEEP_D, H, PROG_EN) sit at the same
+levels in both runs (read at 5.9 us from the extracted run of S5 and a `signoff sim --schematic` run of `pd` at ff on
+the same tree, 5.55 uA); the node that draws it has not been found yet.
+
