@@ -101,6 +101,10 @@ placed; the pass group and the top cell were drawn here.
 | LY5 | every macro row on the extracted core | signoff/runpadswitch.toml lists padsw_core with its layout key (the leaves only it uses leave the list); benches no longer include its schematic | `signoff run` on every macro bench at every corner | every row met as on the schematic but wake_thin_oxide (2.087 V at sf, unchanged); larger with the extracted core: io_read's edge rail 82.8 mV (67.1 mV, S4), the ESD rail 0.32 V at 1 kV and 0.42 V at 2 kV (0.24 and 0.33 V), pd 6.96 uA at ff (5.55 uA) (S5) | closed; the pd rise is open (`pd_vcc_extracted_rise`) |
 | LY6 | a planted layout fault | tests/faults/pass_gate_on_c1.patch: P2's upper gate row joined to the C1 route above it | [[fault]] in signoff/padsw_core.toml, fails lvs | caught: C1 and G1 one net (P1) | closed |
 
+One departure from the architecture's floorplan: the holding capacitor CH sits over the pull-up's VOTP bus and
+C1's lead to its own top plate, not over the NAND pair's C1 wiring; over the logic it would have left a quarter of
+the pull-up empty at the same size. CH's coupling of C1 to H is a device, so the place does not change it.
+
 LY5's power-down rise: the 1.4 uA more at ff is all drawn from VCC. The core's only DC path from VCC, the PROG_EN
 shifter's thin inverter, carries 0.2 nA there, and the core's outputs (KEEP_H, KEEP_D, H, PROG_EN) sit at the same
 levels in both runs (read at 5.9 us from the extracted run of S5 and a `signoff sim --schematic` run of `pd` at ff on
