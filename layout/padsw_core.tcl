@@ -2,7 +2,7 @@
 # pull-up), as the architecture's layout of padsw_core asks. One Magic Tcl script (make layout): it places the
 # kit's devices from Magic's own sky130 device generator and draws every wire itself, with no router.
 #   cd build/layout && magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc \
-#     ../../layout/padsw_core.tcl < /dev/null          -> padsw_core.gds (the top cell and every cell under it)
+#     ../../layout/padsw_core.tcl < /dev/null          -> padsw_core.gds (the core, flattened: see the end)
 # Floorplan, 149.4 x 100 um: the pass pair P1/P2 and the well selector P5/P6 in one H n-well with a double guard
 # ring at the west edge, which faces the VPP pad, their p+ sources on the VPP bus; the pull-up P10 with the rail
 # capacitor CR and the holding capacitor CH at the east (VOTP) edge; the keeper above the pass group and the
