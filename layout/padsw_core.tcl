@@ -75,6 +75,10 @@ proc colv1 {x y1 y2} {
   bx m2 [expr {$x-0.16}] $y1 [expr {$x+0.16}] $y2
   bx via1 [expr {$x-0.13}] [expr {$y1+0.03}] [expr {$x+0.13}] [expr {$y2-0.03}]
 }
+# via1 strips on every other source/drain column of device N, from column FIRST (0 or 1), within y1..y2
+proc altv1 {n first y1 y2} {
+  for {set i $first} {$i < [llength $::D($n,cols)]} {incr i 2} { colv1 [lindex $::D($n,cols) $i] $y1 $y2 }
+}
 # join the gate pads of device N along row y (gb or gt) with a met1 bar
 proc gbar {n y} { bx m1 [expr {$::D($n,x1)+0.3}] [expr {$y-0.115}] [expr {$::D($n,x2)-0.3}] [expr {$y+0.115}] }
 
@@ -94,16 +98,8 @@ proc draw_pass {} {
   # ---- program path straps: bands A (VPP over P1, VOTP over P2) and B (M over both), met2 2.6 um ----
   for {set k 0} {$k < 5} {incr k} {
     set y1 [expr {26.0 + $k*3.55}]; set y2 [expr {$y1 + 2.6}]
-    set i 0
-    foreach c $::D(P1,cols) {
-      if {($i % 2 == 0) == ($k % 2 == 0)} { colv1 $c $y1 $y2 }
-      incr i
-    }
-    set i 0
-    foreach c $::D(P2,cols) {
-      if {($i % 2 == 1) == ($k % 2 == 0)} { colv1 $c $y1 $y2 }
-      incr i
-    }
+    altv1 P1 [expr {$k % 2}] $y1 $y2         ;# P1: sources (even columns) in bands A, drains in B
+    altv1 P2 [expr {1 - $k % 2}] $y1 $y2     ;# P2: drains (odd columns) in bands A, sources in B
     if {$k % 2 == 0} {
       bx m2 0.5 $y1 [expr {$::D(P1,x2)+0.16}] $y2          ;# VPP from the bus into P1's sources
       v2a 0.5 $y1 5.5 $y2
@@ -127,16 +123,8 @@ proc draw_pass {} {
   # ---- well selector straps: bands A (VPP over P5, VDD over P6) and B (H over both) ----
   for {set k 0} {$k < 3} {incr k} {
     set y1 [expr {7.2 + $k*4.6}]; set y2 [expr {$y1 + 3.6}]
-    set i 0
-    foreach c $::D(P5,cols) {
-      if {($i % 2 == 0) == ($k % 2 == 0)} { colv1 $c $y1 $y2 }
-      incr i
-    }
-    set i 0
-    foreach c $::D(P6,cols) {
-      if {($i % 2 == 0) == ($k % 2 == 0)} { colv1 $c $y1 $y2 }
-      incr i
-    }
+    altv1 P5 [expr {$k % 2}] $y1 $y2         ;# sources (even columns) in bands A, drains in B
+    altv1 P6 [expr {$k % 2}] $y1 $y2
     if {$k % 2 == 0} {
       bx m2 0.5 $y1 [expr {$::D(P5,x2)+0.16}] $y2          ;# VPP into P5's sources
       v2a 0.5 $y1 5.5 $y2
