@@ -27,5 +27,18 @@ let t_rail_ns = (t_up - 100n) * 1e9
 echo "drop_mv = $&drop_mv"
 echo "votp_v = $&votp_v"
 echo "t_rail_ns = $&t_rail_ns"
+* Data for the datasheet's program-drop plot (docs/plots.py), after the figures above: the same start, then the
+* load ramped from 0 at 1 us to 5 mA at 3.5 us (2 mA/us, slow enough that the 4 pF rail adds under 1 nA), and
+* VPP - VOTP against the load written into the run folder as core_drop_load.txt. Nothing below prints a figure.
+alter @il[pwl] = [ 0 0 1u 0 3.5u 5m ]
+tran 1n 3.5u
+let nl = length(time)
+let i1 = nl * mean(time lt 1u)
+let l_ma = (time[i1,nl - 1] - 1u) * 2e6
+let l_drop = v(vpp)[i1,nl - 1] - v(votp)[i1,nl - 1]
+setscale l_ma
+set wr_singlescale
+set wr_vecnames
+wrdata core_drop_load.txt l_drop
 .endc
 .end

@@ -62,5 +62,10 @@ end
 echo "t_gate_below_vt_ns = $&t_vt_ns"
 echo "v_source_at_gate_vt_v = $&vsvt"
 echo "v_pad_at_gate_vt_v = $&vpvt"
+* Data for the datasheet's ESD plot (docs/plots.py), written into the run folder as esd_wave.txt: the pad (VPP)
+* and the OTP rail (VOTP) over the 3 us. Nothing below prints a figure.
+set wr_singlescale
+set wr_vecnames
+wrdata esd_wave.txt v(vpp) v(votp)
 .endc
 .end

@@ -31,7 +31,7 @@ vvpps vpp_src 0 pwl(0 0 1600n 0 1700n 5.4)
 .include $ROOT/benches/noprog.inc
 
 .tran 0.5n 3000n
-.save v(ready) v(fp) v(vcc_half) v(votp) v(vdd) v(xdut.sae) v(wl0) v(wl1) v(wl2) v(wl3)
+.save v(ready) v(fp) v(vcc_half) v(votp) v(vdd) v(xdut.sae) v(wl0) v(wl1) v(wl2) v(wl3) v(pd) v(xdut.bias_en)
 + v(xdut.xrp.xcol.sn0) v(xdut.xrp.xcol.sn1) v(xdut.xrp.xcol.sn2) v(xdut.xrp.xcol.sn3)
 + v(xdut.xrp.xcol.sn4) v(xdut.xrp.xcol.sn5) v(xdut.xrp.xcol.sn6) v(xdut.xrp.xcol.sn7)
 + v(xdut.xrp.xcol.xsl0.a) v(xdut.xrp.xcol.xsl1.a) v(xdut.xrp.xcol.xsl2.a) v(xdut.xrp.xcol.xsl3.a)
@@ -182,5 +182,28 @@ echo "thin_vmax_v = $&thinv"
 echo "margin_min_pct = $&mmin"
 echo "t_wl_sn_max_ns = $&twsmax"
 echo "bias_90_ns = $&b90max"
+* Data for the datasheet's wake-up plot (docs/plots.py), written into the run folder as wake_wave.txt: the first
+* wake (PD falls at 203 ns, VPP 0 V, the longest wait), 150 to 750 ns; PD, BIAS_EN, amplifier 0's reference
+* current, the four word lines, SAE, SN0 and SN4 (bit 0 and bit 4 of each byte: one blank and one programmed
+* at every strobe) and READY. Nothing below prints a figure.
+let nw = length(time)
+let i1 = nw * mean(time lt 150n)
+let i2 = nw * mean(time le 750n) - 1
+let w_t = time[i1,i2]
+let w_pd = v(pd)[i1,i2]
+let w_bias_en = v(xdut.bias_en)[i1,i2]
+let w_iref0 = ir0[i1,i2]
+let w_wl0 = v(wl0)[i1,i2]
+let w_wl1 = v(wl1)[i1,i2]
+let w_wl2 = v(wl2)[i1,i2]
+let w_wl3 = v(wl3)[i1,i2]
+let w_sae = v(xdut.sae)[i1,i2]
+let w_sn0 = v(xdut.xrp.xcol.sn0)[i1,i2]
+let w_sn4 = v(xdut.xrp.xcol.sn4)[i1,i2]
+let w_ready = v(ready)[i1,i2]
+setscale w_t
+set wr_singlescale
+set wr_vecnames
+wrdata wake_wave.txt w_pd w_bias_en w_iref0 w_wl0 w_wl1 w_wl2 w_wl3 w_sae w_sn0 w_sn4 w_ready
 .endc
 .end

@@ -7,7 +7,7 @@ E {}
 T {senselatch: positive-edge master-slave latch on VCC, static, no static current (input inverter in 5 V devices, rest thin).} 0 -1420 0 0 0.25 0.25 {}
 T {Captures SN at the rising edge of SAE and holds Q until the next rising edge. Q = NOT SN: SN low} 0 -1390 0 0 0.25 0.25 {}
 T {(programmed cell) gives Q = 1, SN high (blank cell) Q = 0. Master transparent while SAE is low.} 0 -1360 0 0 0.25 0.25 {}
-T {SAE rise to Q: 0.09 ns (ff) .. 0.18 ns (ss) in the column bench. Minimum devices: the load is one sequencer input.} 0 -1330 0 0 0.25 0.25 {}
+T {Thin devices at L = 0.5: at 0.15 each latch leaked 0.76 uA at ff 125 C (pd); minimum widths: the load is one sequencer input.} 0 -1330 0 0 0.25 0.25 {}
 C {iopin.sym} 60 -1100 0 1 {name=p1 lab=VCC}
 C {iopin.sym} 60 -300 0 1 {name=p2 lab=VSS}
 C {ipin.sym} 60 -820 0 0 {name=p3 lab=SN}
@@ -20,10 +20,10 @@ T {input inverter (5 V)} 440 -1140 0 0 0.2 0.2 {}
 T {master: transparent while SAE low, holds while SAE high} 860 -1140 0 0 0.2 0.2 {}
 T {slave: transparent while SAE high, holds while SAE low} 2060 -1140 0 0 0.2 0.2 {}
 T {output inverter} 3260 -1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -980 0 0 {name=MPC W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 200 -980 0 0 {name=MPC W=0.84 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345238 nrs=0.345238 sa=0 sb=0 sd=0}
 T {MPC: SAE inverter} 340 -995 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -420 0 0 {name=MNC W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 200 -420 0 0 {name=MNC W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0}
 T {MNC: SAE inverter} 340 -435 0 0 0.16 0.16 {}
 N 220 -1010 220 -1100 {lab=VCC}
@@ -62,9 +62,9 @@ N 60 -820 480 -820 {lab=SN}
 N 540 -950 540 -450 {lab=A}
 N 540 -820 880 -820 {lab=A}
 C {lab_wire.sym} 760 -820 0 0 {name=l2 sig_type=std_logic lab=A}
-C {sky130_fd_pr/nfet_01v8.sym} 900 -760 0 1 {name=MT1N W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 900 -760 0 1 {name=MT1N W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 -760 2 1 {name=MT1P W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1040 -760 2 1 {name=MT1P W=0.84 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345238 nrs=0.345238 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 920 -760 0 1 {name=l3 lab=CKB}
 C {lab_pin.sym} 1020 -760 0 0 {name=l4 lab=SAE}
@@ -84,10 +84,10 @@ N 1060 -760 1070 -760 {lab=VCC}
 N 1070 -760 1070 -1100 {lab=VCC}
 N 1060 -700 1200 -700 {lab=M}
 C {lab_wire.sym} 1160 -700 0 0 {name=l5 sig_type=std_logic lab=M}
-C {sky130_fd_pr/pfet_01v8.sym} 1240 -980 0 0 {name=MPM W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1240 -980 0 0 {name=MPM W=0.84 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345238 nrs=0.345238 sa=0 sb=0 sd=0}
 T {MPM: master inverter} 1380 -995 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1240 -420 0 0 {name=MNM W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1240 -420 0 0 {name=MNM W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0}
 T {MNM: master inverter} 1380 -435 0 0 0.16 0.16 {}
 N 1260 -1010 1260 -1100 {lab=VCC}
@@ -102,9 +102,9 @@ N 1200 -420 1220 -420 {lab=M}
 N 1260 -950 1260 -450 {lab=MB}
 N 1260 -820 1900 -820 {lab=MB}
 C {lab_wire.sym} 1700 -820 0 0 {name=l6 sig_type=std_logic lab=MB}
-C {sky130_fd_pr/pfet_01v8.sym} 1520 -600 2 0 {name=MT2P W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1520 -600 2 0 {name=MT2P W=0.84 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345238 nrs=0.345238 sa=0 sb=0 sd=0}
-C {sky130_fd_pr/nfet_01v8.sym} 1660 -600 0 0 {name=MT2N W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1660 -600 0 0 {name=MT2N W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1540 -600 0 1 {name=l7 lab=CKB}
 C {lab_pin.sym} 1640 -600 0 0 {name=l8 lab=SAE}
@@ -125,10 +125,10 @@ N 1690 -600 1690 -300 {lab=VSS}
 N 1500 -540 1200 -540 {lab=M}
 N 1840 -660 1680 -660 {lab=MF}
 C {lab_wire.sym} 1780 -660 0 0 {name=l9 sig_type=std_logic lab=MF}
-C {sky130_fd_pr/pfet_01v8.sym} 1860 -980 0 1 {name=MPF W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1860 -980 0 1 {name=MPF W=0.84 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345238 nrs=0.345238 sa=0 sb=0 sd=0}
 T {MPF: master feedback inverter} 1920 -995 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1860 -420 0 1 {name=MNF W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1860 -420 0 1 {name=MNF W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0}
 T {MNF: master feedback inverter} 1920 -435 0 0 0.16 0.16 {}
 N 1840 -1010 1840 -1100 {lab=VCC}
@@ -142,9 +142,9 @@ N 1900 -980 1900 -420 {lab=MB}
 N 1900 -420 1880 -420 {lab=MB}
 N 1840 -950 1840 -450 {lab=MF}
 N 1900 -820 2080 -820 {lab=MB}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 -760 0 1 {name=MT3N W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 2100 -760 0 1 {name=MT3N W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet_01v8.sym} 2240 -760 2 1 {name=MT3P W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 2240 -760 2 1 {name=MT3P W=0.84 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345238 nrs=0.345238 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 2120 -760 0 1 {name=l10 lab=SAE}
 C {lab_pin.sym} 2220 -760 0 0 {name=l11 lab=CKB}
@@ -164,10 +164,10 @@ N 2260 -760 2270 -760 {lab=VCC}
 N 2270 -760 2270 -1100 {lab=VCC}
 N 2260 -700 2380 -700 {lab=S}
 C {lab_wire.sym} 2340 -700 0 0 {name=l12 sig_type=std_logic lab=S}
-C {sky130_fd_pr/pfet_01v8.sym} 2420 -980 0 0 {name=MPS W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 2420 -980 0 0 {name=MPS W=0.84 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345238 nrs=0.345238 sa=0 sb=0 sd=0}
 T {MPS: slave inverter} 2560 -995 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2420 -420 0 0 {name=MNS W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 2420 -420 0 0 {name=MNS W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0}
 T {MNS: slave inverter} 2560 -435 0 0 0.16 0.16 {}
 N 2440 -1010 2440 -1100 {lab=VCC}
@@ -183,10 +183,10 @@ N 2440 -950 2440 -450 {lab=SB}
 N 2440 -820 2660 -820 {lab=SB}
 C {lab_wire.sym} 2600 -820 0 0 {name=l13 sig_type=std_logic lab=SB}
 N 2380 -540 3280 -540 {lab=S}
-C {sky130_fd_pr/pfet_01v8.sym} 2700 -980 0 0 {name=MPG W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 2700 -980 0 0 {name=MPG W=0.84 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345238 nrs=0.345238 sa=0 sb=0 sd=0}
 T {MPG: slave feedback inverter} 2840 -995 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2700 -420 0 0 {name=MNG W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 2700 -420 0 0 {name=MNG W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0}
 T {MNG: slave feedback inverter} 2840 -435 0 0 0.16 0.16 {}
 N 2720 -1010 2720 -1100 {lab=VCC}
@@ -201,9 +201,9 @@ N 2660 -420 2680 -420 {lab=SB}
 N 2720 -950 2720 -450 {lab=SF}
 N 2720 -820 2980 -820 {lab=SF}
 C {lab_wire.sym} 2900 -820 0 0 {name=l14 sig_type=std_logic lab=SF}
-C {sky130_fd_pr/nfet_01v8.sym} 3000 -760 0 1 {name=MT4N W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 3000 -760 0 1 {name=MT4N W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet_01v8.sym} 3140 -760 2 1 {name=MT4P W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 3140 -760 2 1 {name=MT4P W=0.84 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345238 nrs=0.345238 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 3020 -760 0 1 {name=l15 lab=CKB}
 C {lab_pin.sym} 3120 -760 0 0 {name=l16 lab=SAE}
@@ -222,11 +222,11 @@ N 2970 -760 2970 -300 {lab=VSS}
 N 3160 -760 3170 -760 {lab=VCC}
 N 3170 -760 3170 -1100 {lab=VCC}
 N 3160 -700 3280 -700 {lab=S}
-C {sky130_fd_pr/pfet_01v8.sym} 3320 -980 0 0 {name=MPQ W=1.68 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 3320 -980 0 0 {name=MPQ W=1.68 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0.172619 nrs=0.172619 sa=0 sb=0 sd=0}
 T {MPQ: output inverter, 2x to drive the
 sequencer input and wiring} 3460 -1005 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3320 -420 0 0 {name=MNQ W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 3320 -420 0 0 {name=MNQ W=0.84 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345238 nrs=0.345238 sa=0 sb=0 sd=0}
 T {MNQ: output inverter, 2x} 3460 -435 0 0 0.16 0.16 {}
 N 3340 -1010 3340 -1100 {lab=VCC}
