@@ -5,6 +5,7 @@ io_read: 2 ns VPP edges both ways while the macro reads (DR5; a second review of
 .param P0=240 P1=15 P2=90 P3=165
 .param T0=240 T1=15 T2=90 T3=165
 .param ILO=1u
+.include $ROOT/netlist/rpsw_seq_cosim.spice
 .include $ROOT/benches/macro.inc
 .include $ROOT/benches/noprog.inc
 

@@ -1,12 +1,14 @@
 * Bench harness of the whole macro, shared by the macro benches (not product).
-* Includes every hand-written level; the tool inlines them and supplies the leaf cells and models.
+* Includes every hand-written level; the tool inlines them and supplies the leaf cells and models. The including
+* deck includes the sequencer first: its RTL through d_cosim (netlist/rpsw_seq_cosim.spice) where only its function
+* counts, or its routed gate-level netlist on the kit's cells (build/flow/rpsw_seq_gl.spice, made by make flow)
+* where its supply current and real edges count (pd, active; DR11).
 * The including deck sets .param P0..P3 (preset bytes of the array), T0..T3 (the bytes it expects at the end),
 * ILO (the blank-cell read current on the odd bit lines: 1u, or a blank cell's low end),
 * and drives the nodes vpp, clk, rst_n, pd, prog, pa0, pa1, pdin0..pdin7, pwe.
 .include $ROOT/netlist/padswitch.spice
 .include $ROOT/netlist/readcol.spice
 .include $ROOT/netlist/readpath.spice
-.include $ROOT/netlist/rpsw_seq_cosim.spice
 .include $ROOT/netlist/runpadswitch.spice
 .include $ROOT/benches/otp_array.spice
 

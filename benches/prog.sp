@@ -15,6 +15,7 @@ prog: program 0xFF into byte 1 and 0x5A into byte 2 through the cell path, VPP =
 .param T0=0 T1=255 T2=90 T3=0
 .param ILO=10n
 .param vprg={1.5*vdd}
+.include $ROOT/netlist/rpsw_seq_cosim.spice
 .include $ROOT/benches/macro.inc
 
 vclk clk 0 pulse(0 {vcc} 0 0.2n 0.2n 24.8n 50n)

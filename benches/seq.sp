@@ -1,10 +1,11 @@
 seq: power sequencing of the pad switch and the read path, VDD VCC VPP raised and lowered in one order
 * Record bench of `make seq` (DR6), run at ss and ff by records/runpadswitch.toml; never judged by the sign-off.
 * The pad switch (clamp, well selector, keeper, pass pair, pull-up) and the read path (bias, level shifters,
-* column) with the OTP array bench model, preset 0xA55A0FF0. Every core-domain input of the macro (PROG_EN,
-* BIAS_EN, WLEN0..3, SAE, PGM0..7) comes from an output stage of the kit's standard cells on VCC
-* (sky130_fd_sc_hd__buf_2) whose input sits at the sequencer's reset level (low): without VCC these outputs are
-* left as a real sequencer's would be, and the keeper alone must hold the pass pair, word lines and bias off.
+* column) with the OTP array bench model, preset 0xA55A0FF0, and the sequencer as its routed gate-level netlist on
+* the kit's cell SPICE (DR11; second review, case 5), held in reset: every core-domain input of the macro
+* (PROG_EN, BIAS_EN, WLEN0..3, SAE, PGM0..7) comes from the sequencer's own output cells, so without VCC they
+* are left as the real sequencer leaves them, and the keeper alone must hold the pass pair, word lines and bias
+* off.
 * Parameters: order 0..5 picks the order of the three supplies (0: VDD VCC VPP, 1: VDD VPP VCC, 2: VCC VDD VPP,
 * 3: VCC VPP VDD, 4: VPP VDD VCC, 5: VPP VCC VDD); they rise one after another in that order, each in tramp
 * with tramp between them, stay up for 3 tramp, and fall in the same order. VPP goes to 5.4 V.
@@ -26,28 +27,23 @@ seq: power sequencing of the pad switch and the read path, VDD VCC VPP raised an
 .include $ROOT/netlist/readcol.spice
 .include $ROOT/netlist/readpath.spice
 .include $ROOT/benches/otp_array.spice
+.include $ROOT/build/flow/rpsw_seq_gl.spice
 
 vvdd vdd 0 pwl(0 0 {td_up} 0 {td_up + tramp} {vdd} {td_dn} {vdd} {td_dn + tramp} 0)
 vvcc vcc 0 pwl(0 0 {tc_up} 0 {tc_up + tramp} {vcc} {tc_dn} {vcc} {tc_dn + tramp} 0)
 vvpp vpp 0 pwl(0 0 {tp_up} 0 {tp_up + tramp} 5.4 {tp_dn} 5.4 {tp_dn + tramp} 0)
 vss vss 0 0
 
-* The sequencer's output stages on VCC, inputs at their reset level.
-xo_pe vss vss vss vcc vcc prog_en sky130_fd_sc_hd__buf_2
-xo_be vss vss vss vcc vcc bias_en sky130_fd_sc_hd__buf_2
-xo_w0 vss vss vss vcc vcc wlen0 sky130_fd_sc_hd__buf_2
-xo_w1 vss vss vss vcc vcc wlen1 sky130_fd_sc_hd__buf_2
-xo_w2 vss vss vss vcc vcc wlen2 sky130_fd_sc_hd__buf_2
-xo_w3 vss vss vss vcc vcc wlen3 sky130_fd_sc_hd__buf_2
-xo_sa vss vss vss vcc vcc sae sky130_fd_sc_hd__buf_2
-xo_p0 vss vss vss vcc vcc pgm0 sky130_fd_sc_hd__buf_2
-xo_p1 vss vss vss vcc vcc pgm1 sky130_fd_sc_hd__buf_2
-xo_p2 vss vss vss vcc vcc pgm2 sky130_fd_sc_hd__buf_2
-xo_p3 vss vss vss vcc vcc pgm3 sky130_fd_sc_hd__buf_2
-xo_p4 vss vss vss vcc vcc pgm4 sky130_fd_sc_hd__buf_2
-xo_p5 vss vss vss vcc vcc pgm5 sky130_fd_sc_hd__buf_2
-xo_p6 vss vss vss vcc vcc pgm6 sky130_fd_sc_hd__buf_2
-xo_p7 vss vss vss vcc vcc pgm7 sky130_fd_sc_hd__buf_2
+* The sequencer: its routed gate-level netlist on the kit's cells (build/flow/rpsw_seq_gl.spice), on VCC. The
+* chip holds it in reset while VCC comes up (RST_N follows VCC once VCC has been up for one tramp, and falls
+* with it), PD high, PROG low, no clock: without VCC its outputs are left as the real cells leave them.
+brst rst_n 0 v = (time > {tc_up + 2*tramp} && time < {tc_dn}) ? v(vcc) : 0
+bpd pd 0 v = v(vcc)
+xseq vcc vss 0 rst_n pd 0 0 0 0 0 0 0 0 0 0 0 0 q0 q1 q2 q3 q4 q5 q6 q7
++ bias_en wlen0 wlen1 wlen2 wlen3 sae pgm0 pgm1 pgm2 pgm3 pgm4 pgm5 pgm6 pgm7 prog_en ready
++ trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 trim9 trim10 trim11 trim12 trim13 trim14 trim15
++ trim16 trim17 trim18 trim19 trim20 trim21 trim22 trim23 trim24 trim25 trim26 trim27 trim28 trim29 trim30 trim31
++ rpsw_seq
 
 xpad vpp vdd vcc vss votp h g1 prog_en keep_h keep_d padswitch
 xrp vdd vcc vss h keep_h keep_d bias_en wlen0 wlen1 wlen2 wlen3 sae prog_en
@@ -57,6 +53,7 @@ xrp vdd vcc vss h keep_h keep_d bias_en wlen0 wlen1 wlen2 wlen3 sae prog_en
 xarr votp vdd vss wl0 wl1 wl2 wl3 bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 fp otp_array
 + P0={P0} P1={P1} P2={P2} P3={P3} T0={P0} T1={P1} T2={P2} T3={P3} ILO=1u
 
+.options klu
 .tran {tramp/1000} {tstop} 0 {tramp/50}
 .save v(vdd) v(vcc) v(vpp) v(votp) v(fp) v(wl0) v(wl1) v(wl2) v(wl3)
 + @m.xpad.xclamp.xn1a.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xpad.xclamp.xn1b.msky130_fd_pr__nfet_g5v0d10v5[id]

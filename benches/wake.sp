@@ -16,6 +16,7 @@ wake: power-down released to 32 bits latched and correct, whole macro
 .param P0=240 P1=15 P2=90 P3=165
 .param T0=240 T1=15 T2=90 T3=165
 .param ILO=1u
+.include $ROOT/netlist/rpsw_seq_cosim.spice
 .include $ROOT/benches/macro.inc
 
 * 20 MHz clock, rising edges at 0, 50 ns, ...

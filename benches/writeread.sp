@@ -10,6 +10,7 @@ writeread: read a blank array, program the pattern byte by byte, wake without re
 .param T0=240 T1=15 T2=90 T3=165
 .param ILO=10n
 .param vprg={1.5*vdd}
+.include $ROOT/netlist/rpsw_seq_cosim.spice
 .include $ROOT/benches/macro.inc
 
 vclk clk 0 pulse(0 {vcc} 0 0.2n 0.2n 24.8n 50n)

@@ -1,14 +1,30 @@
 `timescale 1ns/1ps
-// tb_rpsw_seq: self-checking bench of the runpadswitch sequencer (Icarus, -g2012).
-// The column is modelled: the sense node of each bit follows the word line that is high 30 ns later
-// (word-line shifter plus sense time, DR2), and is unknown (x) with no word line or more than one; the
-// latch resolves 2 ns after SAE rises and its output goes unknown 1 ns after SAE falls, so a strobe too
-// early or a staging load too late reads x and fails the pattern check.
+// tb_rpsw_seq: self-checking bench of the runpadswitch sequencer (Icarus, -g2012), on its RTL or on its routed
+// gate-level netlist (tests/logic/run.sh).
+// Its analog side is the macro's real-number model (model/rpsw_model.sv) with the typical corner's parameters
+// (tests/cases/model_tt.params, made by the model bench): the bias starts on BIAS_EN, each word line follows its
+// WLEN through the shifter's delay, each sense node slews with the difference of cell and reference current,
+// the sense latches take the sense nodes at SAE rising and hold them until the next, the OTP rail follows the
+// mode (pull-up or pass pair) and the array programs a cell only under the model's programming conditions. A
+// strobe too early or a staging load of the wrong byte reads wrong bits and fails the pattern check.
+// VDD 3.3 V, VCC 1.8 V; VPP 0 V (an input at rest), 1.5 VDD while PROG is high.
 // Prints one line per failed check, then `N passed, N failed` and `bench_failures = N`.
+`ifdef GL
+`define GCLK dut.\u_cg.u_icg .GCLK        // the clock gate's output in the routed netlist
+`else
+`define GCLK dut.gclk
+`endif
 module tb_rpsw_seq;
     localparam real TCK   = 50.0;   // 20 MHz
-    localparam real T_SN  = 30.0;   // word line to sense node settled
     localparam real T_WAKE = 400.0; // target: PD falling to READY at the worst PD phase
+`ifdef GL
+    // The routed netlist has delays (0.1 ns a cell, the clock tree and the port buffers among them): outputs are
+    // sampled 2 ns after the input or edge that moves them, and a pulse's width may differ by 1 ns from the
+    // clock's half period; the wake target counts from PD at the pin to READY at the pin.
+    localparam real TD = 2.0, TW = 1.0, TWK = 2.0;
+`else
+    localparam real TD = 0.1, TW = 0.01, TWK = 0.0;
+`endif
 
     logic        CLK = 1'b0, RST_N = 1'b1, PD = 1'b1, PROG = 1'b0, PWE = 1'b0;
     logic [1:0]  PA = 2'd0;
@@ -34,26 +50,20 @@ module tb_rpsw_seq;
         end
     endtask
 
-    // ------------------------------------------------------------ column and sense-latch model
-    logic [31:0] pat = 32'h0;         // the programmed pattern as the array holds it
-    logic [3:0]  wl_d = 4'd0;         // word lines as the sense nodes see them
-    always @(WLEN) wl_d <= #(T_SN) WLEN;   // transport delay: every change arrives
-    function automatic logic [7:0] sn_of(input logic [3:0] w, input logic [31:0] p);
-        case (w)
-            4'b0001: sn_of = p[7:0];
-            4'b0010: sn_of = p[15:8];
-            4'b0100: sn_of = p[23:16];
-            4'b1000: sn_of = p[31:24];
-            default: sn_of = 8'bx;
-        endcase
-    endfunction
-    initial Q = 8'bx;
-    always @(posedge SAE) begin : latch_model
-        logic [7:0] s;
-        s = sn_of(wl_d, pat);
-        Q <= #2 s;
+    // ------------------------------------------------------------ the analog side: the real-number model
+    localparam real VDD_V = 3.3, VCC_V = 1.8;
+    real VPP = 0.0, VOTP, H, IREF;
+    logic [31:0] pat = 32'h0;         // the pattern the array holds (1 = programmed); written into the model
+    rpsw_model mdl (.PD(PD), .BIAS_EN(BIAS_EN), .SAE(SAE), .PROG_EN(PROG_EN), .WLEN(WLEN), .PGM(PGM), .Q(Q),
+                    .VDD(VDD_V), .VCC(VCC_V), .VPP(VPP), .I_LOAD(0.0), .VOTP(VOTP), .H(H), .IREF(IREF));
+    // The bench sets the array's contents (a new chip, a pattern programmed elsewhere): the model takes them as
+    // they are and as what it should still hold, so that a false program shows in mdl.false_programs.
+    always @(pat) begin
+        mdl.cells = pat;
+        mdl.cells_target = pat;
     end
-    always @(negedge SAE) Q <= #1 8'bx;
+    // VPP is the programming supply while PROG is high, an input at 0 V otherwise
+    always @(PROG) VPP = PROG ? 1.5 * VDD_V : 0.0;
 
     // ------------------------------------------------------------ monitors (sampled every ns, off the edges)
     // 0 WLEN more than one-hot         1 PGM without PROG_EN          2 bias, strobe or read WL during PROG_EN
@@ -87,7 +97,7 @@ module tb_rpsw_seq;
                 if (!PROG_EN && ((|WLEN) || SAE) && !BIAS_EN) flag(3, "WLEN or SAE with BIAS_EN low");
                 if (PROG_EN && !prog_en_q) begin
                     t_pe_rise_delta = $realtime - t_rp_on;
-                    if (t_pe_rise_delta < 2*TCK - 0.01)
+                    if (t_pe_rise_delta < 2*TCK - TW)
                         flag(4, $sformatf("PROG_EN %0.1f ns after read path off", t_pe_rise_delta));
                 end
                 if (!PROG_EN && prog_en_q) t_pe_fall = $realtime;
@@ -104,12 +114,12 @@ module tb_rpsw_seq;
     real t_sae_r = 0.0, t_gclk_r = 0.0;
     always @(posedge SAE) t_sae_r = $realtime;
     always @(negedge SAE)
-        if (RST_N && ($realtime - t_sae_r < TCK/2 - 0.01 || $realtime - t_sae_r > TCK/2 + 0.01))
+        if (RST_N && ($realtime - t_sae_r < TCK/2 - TW || $realtime - t_sae_r > TCK/2 + TW))
             flag(6, $sformatf("SAE high %0.2f ns", $realtime - t_sae_r));
     int gcnt = 0;
-    always @(posedge dut.gclk) begin t_gclk_r = $realtime; gcnt++; end
-    always @(negedge dut.gclk)
-        if ($realtime - t_gclk_r < TCK/2 - 0.01 || $realtime - t_gclk_r > TCK/2 + 0.01)
+    always @(posedge `GCLK) begin t_gclk_r = $realtime; gcnt++; end
+    always @(negedge `GCLK)
+        if ($realtime - t_gclk_r < TCK/2 - TW || $realtime - t_gclk_r > TCK/2 + TW)
             flag(7, $sformatf("gated clock high %0.2f ns", $realtime - t_gclk_r));
     // 10: no new read word line or strobe at an edge where PD was high two edges before (abort, DR4)
     logic [1:0] pd_at_edge = 2'b00;             // PD just before the last two rising edges
@@ -139,7 +149,7 @@ module tb_rpsw_seq;
         PD = pd_level; PROG = 1'b0; PWE = 1'b0;
         RST_N = 1'b0;
         pat = newpat;                             // the array may hold anything across a reset
-        #0.1;
+        #(TD);
         check(READY === 1'b0 && TRIM === 32'd0 && WLEN === 4'd0 && SAE === 1'b0 && PGM === 8'd0
               && PROG_EN === 1'b0, "reset clears the outputs at once");
         cycles(3); #11;
@@ -219,11 +229,11 @@ module tb_rpsw_seq;
             check_pd_outputs("after reset with PD high");
             @(posedge CLK); #(off);
             PD = 1'b0;
-            #0.1;
+            #(TD);
             check(BIAS_EN === 1'b1, "BIAS_EN follows PD low asynchronously");
             wait_ready(600.0, dt);
             if (dt > wmax) wmax = dt;
-            check(dt <= T_WAKE, $sformatf("wake %0.1f ns <= %0.0f ns at PD %0.1f ns after a rising edge",
+            check(dt <= T_WAKE + TWK, $sformatf("wake %0.1f ns <= %0.0f ns at PD %0.1f ns after a rising edge",
                                           dt, T_WAKE, off));
             check(TRIM === pat, $sformatf("pattern read: TRIM %h, expected %h", TRIM, pat));
             cycles(2);
@@ -242,7 +252,7 @@ module tb_rpsw_seq;
             endcase
             do_reset(1'b0, pA);                            // reset with PD already low: the read starts (DR9)
             wait_ready(600.0, dt);
-            check(dt <= T_WAKE && TRIM === pat,
+            check(dt <= T_WAKE + TWK && TRIM === pat,
                   $sformatf("pattern %h read in %0.1f ns (TRIM %h)", pat, dt, TRIM));
             // PD high, then low again: data stay valid, no new read
             @(negedge CLK); PD = 1'b1;
@@ -282,7 +292,7 @@ module tb_rpsw_seq;
                 check(gcnt == g0, "clock gated after the abort");
                 @(posedge CLK); #20; PD = 1'b0;
                 wait_ready(600.0, dt);
-                check(dt <= T_WAKE && TRIM === pB, $sformatf("re-wake reads the new word in %0.1f ns", dt));
+                check(dt <= T_WAKE + TWK && TRIM === pB, $sformatf("re-wake reads the new word in %0.1f ns", dt));
                 @(negedge CLK); PD = 1'b1;
                 cycles(4);
             end
@@ -296,11 +306,11 @@ module tb_rpsw_seq;
             @(posedge CLK); #15; PD = 1'b0;
             cycles(c); #30;
             RST_N = 1'b0;
-            #0.1;
+            #(TD);
             check(READY === 1'b0 && WLEN === 4'd0 && SAE === 1'b0, "reset drops READY, WLEN, SAE");
             #60; RST_N = 1'b1;
             wait_ready(600.0, dt);
-            check(dt <= T_WAKE && TRIM === pat,
+            check(dt <= T_WAKE + TWK && TRIM === pat,
                   $sformatf("reset in cycle %0d: READY %0.1f ns after release, TRIM %h", c, dt, TRIM));
         end
 
@@ -318,7 +328,7 @@ module tb_rpsw_seq;
         wait_prog_en(1'b1, 20*TCK, ok);
         check(ok, "PROG_EN rises after PD high with PROG high");
         #1;                                           // let the sampling monitor see it
-        check(t_pe_rise_delta > 2*TCK - 0.01 && t_pe_rise_delta < 2*TCK + 1.01,
+        check(t_pe_rise_delta > 2*TCK - TW && t_pe_rise_delta < 2*TCK + 1.01 + TW,
               $sformatf("PROG_EN %0.1f ns (2 cycles) after the read path is off", t_pe_rise_delta));
         check(READY === 1'b0, "READY low in program mode");
         // b. program-mode WLEN and PGM
@@ -328,15 +338,21 @@ module tb_rpsw_seq;
             @(posedge CLK); #1;
             check(WLEN === (4'b0001 << k) && PGM === d, $sformatf("PWE: WLEN %b PGM %h for PA %0d PDIN %h",
                                                                    WLEN, PGM, k, d));
-            cycles(19); #1;
+            check(VOTP >= VPP - 0.25 && VOTP <= VPP, $sformatf("program mode: rail %0.3f V within 250 mV under VPP %0.2f V",
+                                                              VOTP, VPP));
+            cycles(23); #1;                           // 24 cycles: 1.2 us, over the cells' 1 us
             check(WLEN === (4'b0001 << k) && PGM === d, "WLEN and PGM held for the whole pulse");
             check(BIAS_EN === 1'b0 && SAE === 1'b0, "read path off while programming");
             @(negedge CLK); PWE = 1'b0;
             @(posedge CLK); #1;
             check(WLEN === 4'd0 && PGM === 8'd0, "WLEN and PGM low after PWE");
+            cycles(1); #1;
+            check(mdl.cells === (pat | (32'(d) << 8*k)),
+                  $sformatf("byte %0d programmed with %h through the model: array %h", k, d, mdl.cells));
+            pat = mdl.cells;
         end
         // c. clock runs in program mode
-        g0 = gcnt; cycles(10); #0.1;
+        g0 = gcnt; cycles(10); #(TD);
         check(gcnt - g0 == 10, $sformatf("clock runs while PROG_EN (%0d edges in 10 cycles)", gcnt - g0));
         // d. PD falls in program mode (PROG still high): PROG_EN falls, read path off 2 cycles more, then
         //    the new pattern is read (READY low until latched)
@@ -346,9 +362,12 @@ module tb_rpsw_seq;
         @(posedge CLK); #12; PD = 1'b0;
         wait_prog_en(1'b0, 10*TCK, ok);
         check(ok, "PROG_EN falls when PD falls");
-        #0.1;
+        #(TD);
         check(WLEN === 4'd0 && PGM === 8'd0, "WLEN and PGM drop with PROG_EN");
         check(READY === 1'b0 && BIAS_EN === 1'b0, "READY and BIAS_EN low right after program exit");
+        #20;
+        check(VOTP > VDD_V - 0.1 && VOTP < VDD_V + 0.1,
+              $sformatf("rail %0.3f V back within 100 mV of VDD after program exit", VOTP));
         PWE = 1'b0;
         wait_ready(800.0, dt);
         check(TRIM === pat, $sformatf("new pattern read after exit with PD low: %h", TRIM));
@@ -359,12 +378,12 @@ module tb_rpsw_seq;
         g0 = gcnt; cycles(6);
         check(gcnt == g0, "clock gated before PROG");
         @(negedge CLK); #7; PROG = 1'b1;
-        @(posedge CLK); #0.1;
+        @(posedge CLK); #(TD);
         check(gcnt == g0 + 1, "PROG rising releases the clock at the next edge");
         wait_prog_en(1'b1, 10*TCK, ok);
         check(ok, "PROG_EN rises from idle power-down");
         #1;
-        check(t_pe_rise_delta >= 2*TCK - 0.01, "PROG_EN at least 2 cycles after read path off");
+        check(t_pe_rise_delta >= 2*TCK - TW, "PROG_EN at least 2 cycles after read path off");
         check(READY === 1'b0 && TRIM === pat, "READY cleared on PROG_EN, TRIM holds");
         pat = 32'h13572468;
         // f. PROG falls with PD high: exit, clock stops after the exit count; then PD low reads the new word
@@ -377,7 +396,7 @@ module tb_rpsw_seq;
         check_pd_outputs("after program exit");
         @(posedge CLK); #33; PD = 1'b0;
         wait_ready(600.0, dt);
-        check(dt <= T_WAKE && TRIM === pat, $sformatf("new pattern %h in %0.1f ns after exit", TRIM, dt));
+        check(dt <= T_WAKE + TWK && TRIM === pat, $sformatf("new pattern %h in %0.1f ns after exit", TRIM, dt));
         // g. PWE without program mode does nothing
         @(negedge CLK); PWE = 1'b1; PDIN = 8'hA5; PA = 2'd1;
         cycles(4); #1;
@@ -404,9 +423,9 @@ module tb_rpsw_seq;
             @(posedge CLK); #(ph * 1.0);
             PD = 1'b0; tpd = $realtime;
             @(posedge CLK); tcr = $realtime;
-            #0.1;
+            #(TD);
             check(gcnt == g0 + 1, $sformatf("PD falling %0d ns after an edge: first edge not lost", ph));
-            cycles(3); #0.1;
+            cycles(3); #(TD);
             check(gcnt == g0 + 4, $sformatf("clock runs while awake (%0d edges in 4 cycles)", gcnt - g0));
             wait_ready(600.0, dt);
             @(negedge CLK); PD = 1'b1;
@@ -416,6 +435,8 @@ module tb_rpsw_seq;
         // ---- summary
         cycles(4);
         foreach (mon[k]) check(mon[k] == 0, $sformatf("monitor '%s': %0d violations", mon_name[k], mon[k]));
+        check(mdl.false_programs == 0, $sformatf("model: %0d cells not in the state the bench wrote or programmed",
+                                                 mdl.false_programs));
         $display("%0d passed, %0d failed", n_pass, n_fail);
         $display("bench_failures = %0d", n_fail);
         $display("t_wake_max_ns = %0.1f", wmax);

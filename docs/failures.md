@@ -150,3 +150,92 @@ became b44343e, one bench at one corner (30 seeds where a note says so); their f
   group's own via2 on the VOTP strip (contacts may not partly overlap between cells), and the shifter's met3
   stubs came within 1.34 um of the holding capacitor's plate (capm.11). Fix: the VOTP joint moved to a part of the
   strip with no via, and the lanes under the shifter moved up 0.5 um.
+
+## Real-number model (first cut, 2026-12-23)
+
+Figures are `model.settle_error_pct` (`signoff sim ... model`), the stimulus of model/column.sp.
+
+- **Right figure from wrong waveforms.** The first equations (cascode charge `q_dump / VCAS x dVCAS/dt` taken
+  straight off SN, a linear mirror lag of 4.85 ns) gave 3.8 % at tt, but the model's SN sat at 0 while the
+  transistors' SN rose to VCC on the bias kick, and the programmed node started its fall from VCC instead of
+  1.45 V and fell faster: two errors cancelling. Cause: the charge that VCAS pulls through MC1 enters at MC1's
+  source and reaches SN only through the cell mirror, and only once MC1's channel forms (MC1 works as a switch,
+  BL = D1); averaged over 0..VCAS it was 45 fF a volt, 86 fF at the operating point. Fix: MC1's channel charge
+  from VCAS steps at the operating point (sense deck, phases C and D) with its onset set by the whole dump, fed
+  through the mirror.
+- **Cell current late at SN.** With a linear lag the programmed node began to fall 10 ns after the word line, the
+  transistors' after 2 ns: the mirror already carried the dump's tail, and a diode node answers faster the more
+  current it carries. Fix: dI/dt = (I_in - I)(I + i_m0)/k_m (gm = I / n UT), k_m from the 10 uA step.
+- **ss at 17 %.** The model resolved the blank node 13 ns early: VCAS rose too early and too high and fell too early
+  with IREF, so the dump ended early and a deficit sped the recovery. Cause: the logarithmic VCAS law extrapolated
+  past MPC's headroom under VDD = 3.0 V, and the stack settles VCAS with about 20 ns at the final current, not with
+  its own small-signal time constant. Fix: V_t held at the 3 x IREF point, settling with tau_cd x i_fin / IREF
+  (from the sense deck's step down), the slew from its fastest rise. After: 9.3 % at ss, 0.7 to 6.4 % elsewhere.
+- **Read one cycle after BIAS_EN fails at ff** (model and transistors alike, 4 bits, the programmed bits of byte
+  0). Cause: at 100 ns the bias is still settling from its kick and the reference is 0.87 of the 10 uA cell
+  current, so a programmed sense node has not fallen by the strobe. Not a fault of rtl/rpsw_seq.sv, which raises
+  the first word line two to three cycles after BIAS_EN; a sequencer that waits one cycle would fail.
+
+## Sequencer through the OpenROAD flow (first cut, 2026-12-23)
+
+- **Hold repair ran out of buffers.** The first run stopped in CTS (RSZ-0060, max buffer count) after 109 hold
+  buffers for 87 end points. Cause: one 0.25 ns clock uncertainty for setup and hold, so every register whose Q
+  feeds its own enable mux (hold slack 0.02 to 0.08 ns) needed a buffer to reach the 0.1 ns margin. Hold
+  compares one edge with itself, so jitter does not count there. Fix: uncertainty 0.25 ns for setup, 0.05 ns
+  for hold; 32 hold buffers remain, on the program and sense inputs that change right at the edge.
+- **Async bound minus the output budget.** PD to BIAS_EN showed -36 ns. Cause: the 5 ns set_max_delay from the
+  asynchronous inputs reached the outputs, and OpenSTA subtracts the port's output delay (40 ns) from a path
+  delay. Fix: outputs carry an output delay of 0 and their budget is a path delay of its own.
+- **SAE's falling edge checked against the rising edge.** SAE falls from a falling-edge register; with an output
+  delay of 40 ns (valid 10 ns after the rising edge) it showed -19 ns. An output delay counts from one edge only.
+  Fix: the output budget is set_max_delay 10 ns from the clock (its tree included) to every output, which counts
+  from whichever edge launches the path.
+- **Timing without the wires.** The first flow/sta.tcl extracted the routed wires (extract_parasitics) and timed
+  at once: report_parasitic_annotation then found all 479 drivers unannotated, since OpenRCX keeps its result in
+  the database and OpenSTA reads parasitics only from SPEF (as the flow's own final report does). Hold at fast
+  read 0.17 ns without the wires, 0.18 ns with them. Fix: write_spef and read_spef in the script, and it stops
+  unless every driver is annotated.
+- **A derate measured on two different paths.** derate_pct read 0.64 % at ss 100 C: the worst hold path with the
+  derate and without it ended at different registers. Fix: the no-derate arrival is taken through the same start
+  and end points.
+- **Sequencer as transistors slow to set up in ngspice.** The routed netlist (about 5,000 transistors with this
+  issue's RTL) had not reached 90 ns of its transient after 17 minutes, at 5.6 GB (helper's check at tt). Cause:
+  every FET of the kit is a subcircuit that holds its 48 size bins, ngspice copies them all for each transistor,
+  and its set-up grows faster than the number of cards (1,000 transistors 22 s, 2,000 transistors 85 s). A
+  run-time copy of the kit's model file without the unused bins made it 5 minutes, but the sign-off loads the
+  kit's models itself, so the project does not use it: `pd` at ff takes 14.5 minutes (sparse solver replaced by
+  KLU and a 20 ns largest step, which halved the analysis), `active` at tt 3 minutes.
+- **Free-running clock buffers in power-down.** With today's clock gate (a latch and an AND gate), the tree
+  builder balanced the latch's clock pin against the gated registers and put nine clkbuf_8 on the free-running
+  CLK; at tt, 27 C, 20 MHz they draw 7.8 uA from VCC with PD high, over the architecture's 3.6 uA budget for the
+  sequencer in power-down and most of the 10 uA limit of the whole macro. Fix: rpsw_cg takes the kit's
+  integrated gate (sky130_fd_sc_hd__dlclkp) in synthesis, so CLK drives that one cell and nothing else.
+
+## Power-down leakage and the lean sequencer (2026-12-23)
+
+Runs are `signoff sim signoff/runpadswitch.toml BENCH --corner C`, each on the tree named.
+
+- **Sense latches leaked the whole core-domain current.** pd at ff was 6.96 uA with the core extracted (S5), 6.09
+  uA of it from VCC, and RC7 expected the sequencer to add 2.6 to 5 uA. Zero-volt ammeters in every VCC branch (a
+  scratch copy of the netlists, pd at ff) put 6.08 uA in the eight sense latches, 0.76 uA each; the shifters drew
+  0.2 nA each, the core 0.2 nA. Cause: 22 thin devices a latch at L = 0.15, subthreshold and DIBL leakage at
+  125 C and VCC 1.98 V. The 1.4 uA by which the extracted run exceeded the schematic one (pd_vcc_extracted_rise)
+  is the same latches: their leakage follows the state they settle in. Tried first, every latch device in 5 V
+  oxide: pd at ff 0.91 uA, but column_mc with 30 seeds read one bit wrong at ss (seed 16, MNA W = 1) or at ff
+  (seed 17, a programmed SN of 0.88 V read high, MNA W = 2): 5 V inverters on VCC 1.62 V have Vtn + |Vtp| above
+  VCC, so a weak sense node meets no sharp threshold. Fix (fbe3cf7): the thin devices kept, at L = 0.5: pd at
+  ff 0.89 uA, 0 bit errors at ss and at ff over 30 seeds, trip sigma/mean 0.161 (ss) and 0.147 (ff).
+- **The logic bench's column model held Q for half a cycle only.** With the staging bytes and TRIM as latches
+  and byte 3 taken straight from the sense latches at the copy, the bench's old column model (Q unknown 1 ns
+  after SAE fell) read byte 3 as unknown: 176 failures. The sense latch holds Q until its next strobe (its
+  schematic); the bench now runs around the real-number model, whose latch does the same.
+- **READY raced TRIM.** On the routed netlist the copy pulse opened TRIM on the same edge that raised READY
+  (both at 1075.1 ns in Icarus, 0.1 ns a cell), so READY could come before TRIM settled. Fix: TRIM's latches
+  open in the low phase of the copy cycle (the inverted clock, gated) and close on the edge that raises READY.
+- **TRIM went unknown after reset on the routed netlist.** The gate of that inverted clock takes its enable only
+  while the clock is high; with the clock stopped from reset (PD high) it held its power-up state, and the
+  reset test found 32 unknown TRIM bits (tb_reset, routed netlist). The RTL hid it: an unknown gate does not
+  open an RTL latch. Fix: the sequencer's clock also runs while RST_N is low, so every clock gate starts closed.
+- **A flow that cannot meet the first SDC.** TRIM's outputs missed a 10 ns output bound by 7.3 ns at the slow
+  corner while the copy took the sense latches' Q through open latches (the input's 15 ns bound plus the latch);
+  with TRIM opened in the low phase the path starts at the falling edge and the setup slack is met.
