@@ -7,7 +7,7 @@ E {}
 T {senselatch: positive-edge master-slave latch on VCC, static, no static current (input inverter in 5 V devices, rest thin).} 0 -1420 0 0 0.25 0.25 {}
 T {Captures SN at the rising edge of SAE and holds Q until the next rising edge. Q = NOT SN: SN low} 0 -1390 0 0 0.25 0.25 {}
 T {(programmed cell) gives Q = 1, SN high (blank cell) Q = 0. Master transparent while SAE is low.} 0 -1360 0 0 0.25 0.25 {}
-T {Thin devices at L = 0.5: at 0.15 each latch leaked 0.76 uA at ff 125 C (pd); minimum widths: the load is one sequencer input.} 0 -1330 0 0 0.25 0.25 {}
+T {Thin devices at L = 0.5 (MT1 aside): at 0.15 each latch leaked 0.76 uA at ff 125 C (pd); minimum widths: the load is one sequencer input.} 0 -1330 0 0 0.25 0.25 {}
 C {iopin.sym} 60 -1100 0 1 {name=p1 lab=VCC}
 C {iopin.sym} 60 -300 0 1 {name=p2 lab=VSS}
 C {ipin.sym} 60 -820 0 0 {name=p3 lab=SN}
@@ -62,14 +62,15 @@ N 60 -820 480 -820 {lab=SN}
 N 540 -950 540 -450 {lab=A}
 N 540 -820 880 -820 {lab=A}
 C {lab_wire.sym} 760 -820 0 0 {name=l2 sig_type=std_logic lab=A}
-C {sky130_fd_pr/nfet_01v8.sym} 900 -760 0 1 {name=MT1N W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 900 -760 0 1 {name=MT1N W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 -760 2 1 {name=MT1P W=0.84 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1040 -760 2 1 {name=MT1P W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345238 nrs=0.345238 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 920 -760 0 1 {name=l3 lab=CKB}
 C {lab_pin.sym} 1020 -760 0 0 {name=l4 lab=SAE}
 T {MT1N: master input gate:
-on while SAE low} 890 -685 0 0 0.16 0.16 {}
+on while SAE low; L = 0.15: at 0.5 its
+charge at the SAE edge lifted A to 2.19 V (ff)} 890 -685 0 0 0.16 0.16 {}
 T {MT1P: master input gate,
 PMOS half} 890 -645 0 0 0.16 0.16 {}
 N 880 -790 880 -820 {lab=A}

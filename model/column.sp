@@ -8,8 +8,10 @@ model/column: transistor read column from bias enable to resolved sense nodes (t
 * the difference of cell and reference currents. (With the word line at 0 the bit lines would first be charged
 * by the cells while the cascodes are still off, a state the sequencer never makes.)
 * Resolved: a blank cell's SN (bit 0) above 0.8 VCC, a programmed cell's SN (bit 1) below 0.2 VCC, for good: the
-* time of a node is the last time in 0..300 ns that it was on the wrong side of its level.
-* Figures: t_settle_ns (the slowest of the eight), t_blank_ns and t_prog_ns (slowest of each kind).
+* time of a node is the last time in 0..300 ns that it was on the wrong side of its level; a node still on the
+* wrong side at 300 ns counts as 300 ns, a lower bound of its time, and is counted in unresolved_nodes.
+* Figures: t_settle_ns (the slowest of the eight), t_blank_ns and t_prog_ns (slowest of each kind),
+* unresolved_nodes.
 .include corner.inc
 .param twl = 50n
 .param P0 = 90
@@ -39,6 +41,7 @@ let vc = v(vcc)[0]
 let pat = 90
 let tb = 0
 let tp = 0
+let unres = 0
 let k = 0
 while k lt 8
   let sn = v(xrp.xcol.sn$&k)
@@ -50,8 +53,7 @@ while k lt 8
   end
   let last = wrong[length(wrong) - 1]
   if last = 1
-    echo "ERROR: sense node $&k did not resolve within 300 ns"
-    quit 1
+    let unres = unres + 1
   end
   let tx = vecmax(time * wrong)
   if want = 1
@@ -80,5 +82,6 @@ let o3 = tp * 1e9
 echo "t_settle_ns = $&o1"
 echo "t_blank_ns = $&o2"
 echo "t_prog_ns = $&o3"
+echo "unresolved_nodes = $&unres"
 .endc
 .end

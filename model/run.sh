@@ -105,6 +105,7 @@ echo "settle_model_ns = $tm"
 echo "settle_xtor_ns = $tx"
 echo "settle_xtor_blank_ns = $(fig column t_blank_ns)"
 echo "settle_xtor_prog_ns = $(fig column t_prog_ns)"
+echo "settle_xtor_unresolved = $(fig column unresolved_nodes)"
 echo "settle_model_blank_ns = $(fig tb_model settle_model_blank_ns)"
 echo "settle_model_prog_ns = $(fig tb_model settle_model_prog_ns)"
 # read data, four bytes at one-cycle timing: bits where the model and the transistors differ
