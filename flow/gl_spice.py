@@ -13,7 +13,7 @@ The supply pins of every cell go by name: VPWR and VPB to VCC, VGND and VNB to V
 its power and ground nets). Cells whose .subckt holds no device (fill, tap) are left out, and so are the decap
 cells: each is a MOS capacitor between VCC and VSS, which the benches' ideal VCC source makes idle (Liberty leakage
 0.004 nW a cell at ff, 100 C), while ngspice's set-up of a deck grows faster than its transistor count and the
-routed netlist's 439 decap cells hold 878 of its 4,960 transistors (flow run F1). A bus
+routed netlist's 439 decap cells hold 878 of its 4,960 transistors (flow run FL1). A bus
 bit PA[1] becomes PA1; inner net names are made SPICE-safe. It fails, writing nothing, on anything it cannot
 place: an unknown cell, a pin the cell does not have, an input left open, an assign or constant, a port that the
 co-simulation netlist does not list or the reverse.

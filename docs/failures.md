@@ -225,6 +225,10 @@ Runs are `signoff sim signoff/runpadswitch.toml BENCH --corner C`, each on the t
   (seed 17, a programmed SN of 0.88 V read high, MNA W = 2): 5 V inverters on VCC 1.62 V have Vtn + |Vtp| above
   VCC, so a weak sense node meets no sharp threshold. Fix (fbe3cf7): the thin devices kept, at L = 0.5: pd at
   ff 0.89 uA, 0 bit errors at ss and at ff over 30 seeds, trip sigma/mean 0.161 (ss) and 0.147 (ff).
+- **The longer master gate lifted A.** With every thin latch device at L = 0.5, the thin-oxide span of `wake` rose
+  from 2.087 to 2.186 V at ff (S6): the master input gate MT1 injects more charge into A when SAE switches it.
+  Fix (f9ddd61): MT1 back at L = 0.15; a transmission gate leaks only with a voltage across it, which it has not
+  in power-down (pd at ff 0.887 uA without the sequencer, as before), and the span is 2.090 V at ff (W7).
 - **The logic bench's column model held Q for half a cycle only.** With the staging bytes and TRIM as latches
   and byte 3 taken straight from the sense latches at the copy, the bench's old column model (Q unknown 1 ns
   after SAE fell) read byte 3 as unknown: 176 failures. The sense latch holds Q until its next strobe (its

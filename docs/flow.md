@@ -7,7 +7,7 @@ the RTL to a routed, filled design and its GDS, by one script. Everything it wri
 |---|---|---|
 | `make flow` (in `make build`) | flow/run.sh: `make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk`, then the final netlist with power pins and its SPICE (flow/gl_spice.py, build/flow/rpsw_seq_gl.spice) | 114 s on 6 cores |
 | `bash flow/figures.sh` (the sign-off's `flow` bench) | reads the routed result: DRC and antenna counts, derate, slack at slow and fast (flow/sta.tcl) | 2 s |
-| `make flow-png` | docs/rpsw_seq_layout.png from the flow's GDS (flow/layout_png.py) | 5 s |
+| `make flow-png` | docs/rpsw_seq_layout.png from the flow's GDS (layout/png.py --routed) | 5 s |
 
 ## Settings (flow/config.mk)
 
@@ -34,7 +34,7 @@ hold. Outputs: valid within 10 ns of whichever clock edge launches them (a path 
 included; SAE falls from a falling-edge register, TRIM opens on the falling edge). Drive buf_2, loads 20 fF (SAE
 50 fF). Derate 5 % early and late on cells and nets, in the SDC too, so the flow repairs against it.
 
-## Figures (flow run F1: `make build` on the tree committed as 5068756, 2026-12-23, 6 cores)
+## Figures (flow run FL1: `make build` on the tree committed as 5068756, 2026-12-23, 6 cores)
 
 | figure | value |
 |---|---|
