@@ -105,8 +105,10 @@ schematics.
 The datasheet (docs/datasheet.md) gives every mode's figures with their marks and runs. The macro's figures below
 are from the sign-off run **S6** (`signoff run signoff/runpadswitch.toml`, 2026-12-23 06:59 to 07:37 UTC, on
 5068756) with the pad-switch core **extracted** and every other block on its schematic (the sign-off prints such
-rows as "on the schematic", since not every block is drawn), the power-down and active currents from **S6b**
-(`signoff sim ... pd active` on f9ddd61's tree, the routed sequencer on the kit's cells), the thin-oxide span from
+rows as "on the schematic", since not every block is drawn), the power-down and active currents from the design
+runs **G0** (`signoff sim ... pd --corner ff` and `active --corner tt` one at a time, on the tree that became 5068756
+with an earlier routed netlist; every later run of these two benches ran out of time, see "What is open"), the
+thin-oxide span from
 **W7** (`signoff sim ... wake` on f9ddd61's tree). S6 itself ended SIGNOFF FAIL: `pd` and `active` ran past their
 30 minutes and the planted model fault stopped the model bench at fs; both are mended in f9ddd61, and CI's run of
 the final tree is the check of that (see the closing note of the issue). The schematic column is run **S4**
@@ -122,8 +124,8 @@ the final tree is the check of that (see the closing note of the issue). The sch
 | ESD 1 kV, VDD floating: pad | <= 9 V | 6.25 V (fs), S6 | 6.23 V (fs) |
 | ESD 1 kV, VDD floating: OTP rail | <= 1.0 V | 0.32 V (ff), S6 | 0.24 V (ff) |
 | VPP ramp 0 to 5.4 V in 10 us, VDD on: clamp current | <= 100 uA | 1.59 uA (sf), S6 | 1.59 uA (sf) |
-| power-down current, VPP = VDD, the sequencer on the kit's cells | <= 10 uA | PD_WORST, S6b | 5.55 uA (ff), sequencer not counted |
-| active read current, typical, the sequencer on the kit's cells | <= 400 uA | ACT_TOTAL uA (tt), of which the sequencer ACT_SEQ uA, S6b | 241.4 uA, sequencer not counted |
+| power-down current, VPP = VDD, the sequencer on the kit's cells | <= 10 uA | 1.71 uA (ff), of which the sequencer 0.82 uA; the sign-off runs ran out of time (pending), G0 | 5.55 uA (ff), sequencer not counted |
+| active read current, typical, the sequencer on the kit's cells | <= 400 uA | 266.1 uA (tt), of which the sequencer 24.8 uA, G0 | 241.4 uA, sequencer not counted |
 | stretch: wake-up within 250 ns | <= 250 ns | 397.4 ns: missed, S6 | 397.4 ns: missed |
 | stretch: ESD 2 kV pad / rail | <= 9 V / 1.0 V | 6.77 V (ff) / 0.42 V (ff), S6 | 6.81 V / 0.33 V |
 | model against transistors, bias enable to slowest sense node | <= 15 % | 9.3 % (ss), S6 | - |
@@ -140,15 +142,19 @@ from the nearer cell level, and 4.5 sigma of that trip point inside the cell lev
 largest voltage across a thin-oxide device, 2.090 V at ff and 2.089 V at sf against 1.98 V (W7; 1.917 V at tt),
 open after three recorded attempts. Planted faults: the program inhibit from the wrong phase and the sequencer's
 valid flag kept through program mode were caught in S6, P2's gate on C1 in P2; the bias enabled from the unshifted
-BIAS_EN fails model_settle at tt (29.0 %) and fs (75.7 %) in a design run, and its sign-off verdict comes with CI's
-run. Records: ESD sweep with the extracted core (runs/esd_sweep.txt, **E3**: pad at most 6.95 V, rail at most
+BIAS_EN fails model_settle at tt (29.0 %) and fs (75.7 %) in a design run, and was caught in CI's run on
+4500ed9. Records: ESD sweep with the extracted core (runs/esd_sweep.txt, **E3**: pad at most 6.95 V, rail at most
 0.40 V), power sequencing (runs/seq.txt, **Q2**, made while the seq bench had stand-in output buffers for the
 sequencer; the bench now holds the routed sequencer in reset, and the 24 cases are not run again yet), mismatch
 (runs/mismatch.txt, **M2**, before the sense latch's change; the sign-off repeats the 30 seeds at ss and ff).
 
 ## What is open
 
-signoff/pending lists every item not met, with its figure and run. Out of reach after three recorded attempts:
+signoff/pending lists every item not met, with its figure and run. **CI is red on the last tree**: `pd` (five
+corners) and `active` with the routed sequencer on the kit's cells ran out of their 60 minutes in CI's sign-off
+(six such decks at once), as they had run out of 30 minutes in S6; one at a time, with an earlier routed netlist,
+they took 14.5 and 3 minutes (G0), and the cause of the slowdown since is not found. They stand in signoff/pending
+(pd_current, pd_false_programs, active_current) with that reason. Out of reach after three recorded attempts:
 wake_thin_oxide (a question to the architecture's owner stands). Not yet closed and not shown out of reach, each
 with its reason there: DR13's 20 % margin under mismatch (`sense_margin_mismatch`), G1's lag on an ESD edge
 (`esd_g1_lag`), word lines while VCC is absent on a 1 us VPP-first ramp (`dr6_wordline_vcc_absent`), DR11's

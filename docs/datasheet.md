@@ -14,8 +14,11 @@ the corner's parameters from its block decks; *core*: the drawn core alone, extr
   (report in build/signoff/runpadswitch/, not committed). Worst of the five corners tt, ss, ff, sf, fs unless a
   corner is named. The corners: tt (VDD 3.3 V, VCC 1.8 V, 27 C), ss (3.0 V, 1.62 V, -40 C), ff (3.6 V, 1.98 V,
   125 C), sf (fast NMOS, slow PMOS; 3.0 V, 1.98 V, 125 C), fs (slow NMOS, fast PMOS; 3.6 V, 1.62 V, -40 C).
-- **S6b**: `signoff sim signoff/runpadswitch.toml pd active` (pd at the five corners, active at tt) on f9ddd61's
-  tree, the sequencer as its routed netlist on the kit's cells.
+- **G0**: `signoff sim signoff/runpadswitch.toml pd --corner ff` and `active --corner tt`, one at a time, 2026-12-23
+  about 06:20 to 06:50 UTC, on the tree that became 5068756 but with the second flow run's routed netlist (before
+  the clock ran in reset; decap cells in): the only runs of `pd` and `active` with the routed sequencer that
+  finished. S6, S6b (the same two benches on f9ddd61's tree, stopped after 33 minutes) and CI ran out of time on
+  them (signoff/pending).
 - **W7**: `signoff sim signoff/runpadswitch.toml wake` at the five corners on f9ddd61's tree (the sense latch's
   master input gate at L = 0.15; see docs/failures.md), for the thin-oxide span.
 - **P2**: `signoff run signoff/padsw_core.toml`, 2026-12-23 07:38 UTC, on f9ddd61's tree (the drawn core alone).
@@ -62,8 +65,8 @@ the corner's parameters from its block decks; *core*: the drawn core alone, extr
 
 | figure | limit | value | mark, run |
 |---|---|---|---|
-| current of all supplies, sum of magnitudes | <= 10 uA | PD_TOTAL | extracted, sequencer routed on the kit's cells, S6 |
-| of it, the sequencer from VCC (clock gated) | (3.6 uA budget) | PD_SEQ | same |
+| current of all supplies, sum of magnitudes | <= 10 uA | 1.71 uA at ff (design run G0; not measured in S6, S6b or CI: see signoff/pending) | extracted, sequencer routed on the kit's cells, G0 |
+| of it, the sequencer from VCC (clock gated) | (3.6 uA budget) | 0.82 uA at ff (G0) | same |
 | OTP rail | | VDD less the pull-up's drop at the load (model: 3.292 V at tt, 200 uA); TRIM and READY hold | model, S6 |
 | cells changed | 0 | 0 | extracted, S6 |
 
@@ -125,9 +128,9 @@ current 18.9 to 34.1 ns after BIAS_EN and a sense node resolves 18.1 to 28.8 ns 
 
 | figure | limit | value | mark, run |
 |---|---|---|---|
-| active read, mean of all supplies from PD falling to READY, every cell programmed | <= 400 uA at tt | ACT_TOTAL (tt) | extracted, sequencer routed, S6 |
-| of it, the sequencer | (30 uA budget) | ACT_SEQ (tt) | same |
-| power-down | <= 10 uA | PD_TOTAL | as above |
+| active read, mean of all supplies from PD falling to READY, every cell programmed | <= 400 uA at tt | 266.1 uA (tt) | extracted, sequencer routed, G0 |
+| of it, the sequencer | (30 uA budget) | 24.8 uA (tt) | same |
+| power-down | <= 10 uA | 1.71 uA at ff (design run G0; not measured in S6, S6b or CI: see signoff/pending) | as above |
 
 ## Curves
 

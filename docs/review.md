@@ -31,8 +31,11 @@ the part of the work that will close it. Every figure names its run:
   of their 30 minutes (the routed sequencer's set-up in ngspice, six such decks at once), and the planted model
   fault made the model bench stop at fs instead of printing a figure; both are mended in f9ddd61 (60 minutes; an
   unresolved node counts at the window's end). Every other row as listed below.
-- **S6b**: `signoff sim signoff/runpadswitch.toml pd active` at the five corners (active at tt), on f9ddd61's tree,
-  2026-12-23 07:40 UTC onwards: the power-down and active figures with the routed sequencer.
+- **G0**: `signoff sim signoff/runpadswitch.toml pd --corner ff` and `active --corner tt`, one at a time, about
+  06:20 to 06:50 UTC, on the tree that became 5068756 with the second flow run's routed netlist (decap cells in,
+  before the clock ran in reset): pd at ff 1.71 uA (VDD 0.36, VCC 0.84, VPP 0.51; the sequencer 0.82 uA), active
+  at tt 266.1 uA (the sequencer 24.8 uA); 14.5 and 3 minutes. **S6b**: the same two benches at every corner on
+  f9ddd61's tree, six at once, stopped unfinished after 33 minutes.
 - **W7**: `signoff sim signoff/runpadswitch.toml wake` at the five corners, 2026-12-23 07:33 UTC, on f9ddd61's tree
   (the sense latch's master input gate back at L = 0.15).
 - **P2**: `signoff run signoff/padsw_core.toml`, 2026-12-23 07:38 UTC, on f9ddd61's tree: SIGNOFF PASS (core drop
@@ -55,10 +58,10 @@ the part of the work that will close it. Every figure names its run:
 | DR8 | program entry and exit race the read path | `prog` enters program mode with PD and PROG rising together in the middle of a read; logic bench checks the order | false programs 0 at every corner; charge back into VDD 0.19 to 0.51 pC at entry (S4); dead time 0.94 to 1.49 ns at entry, 4.0 to 9.4 ns at exit (F1); PROG_EN two cycles after the read path is off, read path off two cycles after PROG_EN falls (S4, `logic`) | closed. The exit charge (8.2 to 9.5 pC, S4) is mostly the rail capacitance returning from VPP to VDD, not shoot-through |
 | DR9 | a reset while PD is low loses the trims | logic bench resets in every cycle 0 to 11 of a read with PD low | READY and the right pattern within 400 ns each time, RTL and routed netlist (S6, `logic`) | closed |
 | DR10 | detector RC corners misjudged | `make esd-sweep`: 0.5, 1, 1.5, 2 kV, res high with cap low and res low with cap high, -40 and 125 C | pad at most 6.96 V and rail at most 0.31 V (2 kV, 125 C); the detector holds through the 3 us run in all 16 cases (source at most 0.63 V at 3 us) (E2) | closed for typical devices; the crossed RC at the process corners is not run (the kit's crossed sections are typical), and the on-time's dependence on the NMOS threshold is open (`find_esdclamp_ontime_vth`) |
-| DR11 | the sequencer's power-down current was not counted | clock gate in the sequencer (rpsw_cg, the kit's dlclkp in synthesis, so CLK drives that cell alone); `pd` and `active` run the routed netlist on the kit's cell SPICE and print its VCC current apart (i_seq_ua) | pd at ff PD_FF_TOTAL uA of which the sequencer PD_FF_SEQ uA, clock running; active ACT_TOTAL uA at tt, of which the sequencer ACT_SEQ uA (S6b); the logic bench checks that the clock stops in power-down (S6) | closed but for the planted fault without the clock gate (`dr11_clock_gate_fault`) |
+| DR11 | the sequencer's power-down current was not counted | clock gate in the sequencer (rpsw_cg, the kit's dlclkp in synthesis, so CLK drives that cell alone); `pd` and `active` run the routed netlist on the kit's cell SPICE and print its VCC current apart (i_seq_ua) | pd at ff 1.71 uA of which the sequencer 0.82 uA, clock running; active 266.1 uA at tt, of which the sequencer 24.8 uA (G0); the logic bench checks that the clock stops in power-down (S6) | closed but for the planted fault without the clock gate (`dr11_clock_gate_fault`) |
 | DR12 | ESD clamp lets go while the source still holds tens of volts | `esd` runs 3 us, prints the detector's release time and the source voltage then | at 1 kV the detector does not release within 3 us at any corner; at 2 kV ff it releases at 1160 ns with 1.6 V left (S4); no release within 3 us in the crossed sweep (E2); a 1 us VPP rise without VDD fires the clamp, a 1 ms one does not (Q1), the figure the datasheet will give | closed |
 | DR13 | untrimmed reference too close to the programmed cell | `wake` prints the smallest margin at every corner; `column_mc` prints the reference margin and, since RC3, each amplifier's trip margin, at every corner and under 30 seeds at ss and ff | reference margin 21.0 to 38.6 % at the corners (S4, `wake`); trip margin 21.2 to 40.8 % at the corners (S4, column_trip_margin); under 30 seeds: reference margin down to 18.5 % (ss) and 21.9 % (ff), trip margin down to 14.7 % (ss) and 16.7 % (ff), 0 bit errors, sigma / mean of one amplifier's trip margin 0.161 (ss) and 0.147 (ff) against 1 / 4.5 (M2, S4) | bits and the 4.5-sigma spread closed; open: 20 % under mismatch (`sense_margin_mismatch`) |
-| DR14 | pd and active measured the wrong quantity | `pd` settles 6 us from a reset in power-down and averages the last 1 us; `pd` and `active` print each supply and the sum of magnitudes | pd PD_RANGE uA over the corners (ff: VDD PD_FF_VDD, VCC PD_FF_VCC, VPP PD_FF_VPP uA); active ACT_TOTAL uA at tt (VDD ACT_VDD, VCC ACT_VCC) (S6b) | closed but for the check against a 1 ms run at ff, not run yet |
+| DR14 | pd and active measured the wrong quantity | `pd` settles 6 us from a reset in power-down and averages the last 1 us; `pd` and `active` print each supply and the sum of magnitudes | pd 1.71 uA at ff (VDD 0.36, VCC 0.84, VPP 0.51 uA); active 266.1 uA at tt (VDD 170.2, VCC 95.8) (G0) | open: pd and active with the routed sequencer ran out of time in S6 and CI (pending); the check against a 1 ms run at ff not run yet |
 | DR15 | sf and fs meant the reverse | corners as the locked limits file sets them; `prog` worst at sf | drop 141.0 mV at sf, the largest (S4) | closed |
 
 ## Second review of the plan
@@ -71,7 +74,7 @@ Six cases, found by reading the plan and the specification. Each is kept as a ro
 | 2 | after programming, the old trims stayed valid with READY high | fixed: the valid flag and READY clear when PROG_EN rises; TRIM holds | `writeread` now reads the blank array first, programs, and wakes without a reset: rows writeread_bits and writeread_ready_stale, 0 at every corner (S4) |
 | 3 | the clock was gated in the state where program mode starts and ends | fixed: the clock stops only when PD (synchronised) is high, PROG and PROG_EN are low and every count has ended; PD falling or PROG rising releases it at once | logic bench clock-gating cases (S4, `logic`); rows prog_exit_rail and writeread_exit_rail: the rail is at VDD after program exit with PD still high, at most 0.005 mV off (S4) |
 | 4 | programming could fail while every row passed | fixed: rows of the project's own configuration read writeread.bit_errors, false_programs in every macro bench, and the rail current while the drop is measured (prog_rail_current, at least 3.2 mA) | S4: 3.2 mA at every corner; the row caught a wrong measuring window while the bench was being written |
-| 5 | the supply-current rows leave out the sequencer | fixed: `pd`, `active` and the record bench `seq` run the sequencer's routed gate-level netlist on the kit's cell SPICE at the bench's corner; d_cosim stays where only function counts | rows pd_current and active_current with the sequencer's current in them (S6b) |
+| 5 | the supply-current rows leave out the sequencer | fixed: `pd`, `active` and the record bench `seq` run the sequencer's routed gate-level netlist on the kit's cell SPICE at the bench's corner; d_cosim stays where only function counts | rows pd_current and active_current with the sequencer's current in them (G0) |
 | 6 | the wake bench missed the hardest PD phase and VPP level | fixed: `wake` runs both extreme PD phases at VPP 0 and 5.4 V; `column_mc` runs at the shortest bias time (first word line 100 ns after BIAS_EN) with H = 5.4 V; `io_read` checks the bits while VPP jumps | rows wake_time, wake_bits, column_mismatch_bits, column_bits, io_read_bits (S4) |
 
 ## Review of the first cut
@@ -87,7 +90,7 @@ runs on copies. Each is kept as a row, a record or an open item of the project.
 | RC4 | leaf schematics were written from device lists | each leaf redrawn in xschem with wires, signal flow left to right, supplies at the top, VSS at the bottom, reasons beside the devices; tools/schematics and its CI check removed | reading; each redrawn cell's netlist compared with the grid schematic's (ports, devices, terminals, sizes) | 0 differences in all ten cells (the eight unchanged cells against e012b7b's; senseamp and progdrv against netlists of their new device lists, senseamp once more at its final sizes) | closed |
 | RC5 | the ESD rows could not be judged as locked | the locked rows carry their reason; make esd-check and its CI step removed | `signoff run` judges esd_pad, esd_rail and the 2 kV stretch rows | pad 5.26 to 6.23 V and rail 0.13 to 0.24 V at 1 kV; 6.81 V and 0.33 V at 2 kV (S4) | closed |
 | RC6 | three budgets of the plan were infeasible | architecture, section 5: corrections 1 to 3 | correction 1 (well selector): `io` sweeps through the zone where the pair is off and `io_read` reads there on 2 ns edges; correction 2 (keeper window 0.8 to 1.5 V): keeper trip 0.88 to 1.25 V (F1) and `make seq`; correction 3 (per-block currents): the `pd` and `active` totals | rail 7.8 to 16.6 mV from VDD over the sweep, 67.1 mV at most on the edges, bits right (S4); keeper inside the window (F1, not repeated by a project bench); pd at most 5.55 uA, active 241.4 uA at tt (S4) | the pending rows wellsel_tracking, supkeep_vcc_threshold, bias_off_current and sense_amp_current are removed: each figure now holds against its corrected budget |
-| RC7 | power-down at ff 125 C is at risk once the sequencer counts | lean logic (staging bytes and TRIM as latches loaded by gated clocks, byte 3 held once by the sense latches, the kit's clock gate; 205 cells out of synthesis against 305); the core-domain analog leakage cut (the sense latches' thin devices at L = 0.5: they drew 6.08 of the 6.96 uA at ff) | `pd` with the routed sequencer on the kit's cells, every corner | pd at ff PD_FF_TOTAL uA, of which the sequencer PD_FF_SEQ uA (S6b), against 6.96 uA without the sequencer before (S5); the Liberty estimate of the first cut's sequencer was 2.6 uA at 100 C | closed |
+| RC7 | power-down at ff 125 C is at risk once the sequencer counts | lean logic (staging bytes and TRIM as latches loaded by gated clocks, byte 3 held once by the sense latches, the kit's clock gate; 205 cells out of synthesis against 305); the core-domain analog leakage cut (the sense latches' thin devices at L = 0.5: they drew 6.08 of the 6.96 uA at ff) | `pd` with the routed sequencer on the kit's cells, every corner | pd at ff 1.71 uA, of which the sequencer 0.82 uA (G0), against 6.96 uA without the sequencer before (S5); the Liberty estimate of the first cut's sequencer was 2.6 uA at 100 C | closed |
 
 Found while drawing the leaf schematics (the helpers' notes, in cells they could not change; each is an open item
 in signoff/pending until a run settles it): the level shifter's contention when KEEP and IN are high together
@@ -129,7 +132,7 @@ thin devices at L = 0.5 the macro draws 0.89 uA at ff without the sequencer (doc
 | # | item | how | shown by | figures and run | status |
 |---|---|---|---|---|---|
 | MD1 | a real-number model compared with the transistors on one main figure | model/rpsw_model.sv (rail by mode, bias start, each sense node slewing with cell less reference current on its capacitance, the latches, the array); its parameters from block decks at the corner (model/*.sp), none from the column | row model_settle (bias enable to the slowest sense node resolved, model against the transistor column, at most 15 %) | 9.3 % at ss, 0.7 to 5.9 % elsewhere (S6) | closed |
-| MD2 | a planted circuit fault that moves a figure of the model | tests/faults/bias_en_unshifted.patch: the bias enabled from the core-domain BIAS_EN in place of its VDD-level copy, a net-name slip in the read path | [[fault]], fails model_settle | 29.0 % at tt, 75.7 % at fs in a design run (the fs column never resolves its blank nodes); in S6 the bench stopped at fs instead of printing, mended in f9ddd61 | caught in the design run; the sign-off's verdict on it comes with the next run |
+| MD2 | a planted circuit fault that moves a figure of the model | tests/faults/bias_en_unshifted.patch: the bias enabled from the core-domain BIAS_EN in place of its VDD-level copy, a net-name slip in the read path | [[fault]], fails model_settle | 29.0 % at tt, 75.7 % at fs in a design run (the fs column never resolves its blank nodes); in S6 the bench stopped at fs instead of printing, mended in f9ddd61 | caught (CI run on 4500ed9) |
 | LG1 | the sequencer's bench runs around the model, on the RTL and the routed netlist | tests/logic/tb_rpsw_seq.sv instantiates rpsw_model with the typical corner's parameters; a read, a program (24-cycle pulses that program the model's cells) and each mode change go through its rail and sense equations; tests/logic/run.sh runs it and the reset test on the RTL and on the flow's 6_final.v with the kit's cell models | rows logic_bench, logic_reset, logic_bench_gl, logic_reset_gl | 0 failures in 499 checks and 0 unknown outputs, on both (S6) | closed |
 | LG2 | a planted sequencer fault | tests/faults/valid_kept_in_program.patch: the valid flag not cleared as PROG_EN rises | [[fault]], fails logic_bench | caught (S6) | closed |
 | LG3 | the stock OpenROAD flow, routed without violation, no negative slack at slow and fast with a 5 % derate | flow/run.sh, flow/config.mk, flow/rpsw_seq.sdc; flow/figures.sh reads the routed result | rows flow_drc, flow_antenna, flow_derate, flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast | 0, 0, 5 %, 0 ns (a latch borrows; 3.40 ns where none does), 0.472 ns, 0 ns, 0.179 ns (S6, FL1) | closed; two pins over the slew limit (`flow_max_slew`) |
