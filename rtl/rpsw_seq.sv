@@ -20,7 +20,7 @@
 // With BIAS_WAIT = 1 READY rises at e8: at most 400 ns after PD falls at 20 MHz, at any PD phase.
 // A synchronised PD high aborts a read: no new WLEN or strobe (a strobe under way has finished by then),
 // no copy, BUSY falls. TRIM and READY hold, and TRIM is only ever written whole (DR4): its latches open
-// together for one high phase, with every input settled.
+// together for one low phase, with every input settled.
 //
 // Program (DR3, DR8). PROG_EN rises two cycles after the read path (BIAS_EN, WLEN, SAE) is off, with PD and
 // PROG high (synchronised); it falls when either falls (2 to 3 edges after PROG, through its synchroniser),
@@ -122,7 +122,6 @@ module rpsw_seq #(
     function automatic logic [3:0] onehot4(input logic [1:0] k);
         onehot4 = 4'b0001 << k;
     endfunction
-
 
     // ---------------------------------------------------------------- main state, rising edge
     always_ff @(posedge gclk or negedge RST_N) begin
