@@ -7,7 +7,7 @@ E {}
 T {bias: weak/moderate-inversion beta multiplier on VDD with start-up kick and enable (5 V devices throughout).} 0 -1520 0 0 0.25 0.25 {}
 T {IREF carries the GATE LINE of a 5 uA NMOS mirror: MN3 (W=16 L=2) is diode-connected at 5 uA; each sense} 0 -1490 0 0 0.25 0.25 {}
 T {amplifier hangs its own W=16 L=2 reference sink (MNR) and a W=8 L=1 cascode-bias sink (MNB) on IREF.} 0 -1460 0 0 0.25 0.25 {}
-T {Core: MN2 = 4 x MN1 over R1 (res_high_po 1 x 33 um): 5 uA per branch at tt; MP3 = MP2 gives 5 uA into MN3.} 0 -1430 0 0 0.25 0.25 {}
+T {Core: MN2 = 4 x MN1 over R1 (res_high_po_1p41, L = 47 um): 5 uA per branch at tt; MP3 = MP2 gives 5 uA into MN3.} 0 -1430 0 0 0.25 0.25 {}
 T {The core runs at the full 5 uA (not 2.5 uA with a 2x output): twice the gm on NG halves the settling tail.} 0 -1400 0 0 0.25 0.25 {}
 T {The kick overshoots (up to about 10x for a few ns) and the reference settles from above: in the column it reaches 90%} 0 -1370 0 0 0.25 0.25 {}
 T {16..27 ns after BIAS_EN and stays within +-10% of its final value from 110..160 ns. Settled: 3.40 uA (ss) .. 7.33 uA (ff).} 0 -1340 0 0 0.25 0.25 {}
@@ -87,11 +87,12 @@ C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1400 -640 0 0 {name=MN2 W=200 L=1 nf=1 mult=
 ad=58 as=58 pd=400.58 ps=400.58 nrd=0.00145 nrs=0.00145 sa=0 sb=0 sd=0}
 T {MN2: K=4 times MN1:
 dVgs = n.UT.ln4 across R1} 1540 -660 0 0 0.16 0.16 {}
-C {sky130_fd_pr/res_high_po.sym} 1420 -520 0 1 {name=R1 W=1 L=33 model=res_high_po spiceprefix=X mult=1}
-T {R1: sets the current: 33 squares of
-res_high_po put the settled reference at
-3.4 uA (ss, res high, -40 C) .. 7.3 uA
-(ff, res low, 125 C)} 1120 -565 0 0 0.16 0.16 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1420 -520 0 1 {name=R1 L=47 model=res_high_po_1p41 spiceprefix=X mult=1}
+T {R1: sets the current, 11.1 kohm at tt:
+1.41 um, a width the kit characterises
+and Magic draws; L = 47 gives the old
+1 x 33 um value (221 ohm head + 325 ohm
+x 47.25 / 1.409 by the kit's formula)} 1040 -590 0 0 0.16 0.16 {}
 N 1420 -1030 1420 -1100 {lab=VDD}
 N 1420 -1000 1430 -1000 {lab=VDD}
 N 1430 -1000 1430 -1100 {lab=VDD}

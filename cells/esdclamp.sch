@@ -46,8 +46,8 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -540 0 0 {name=C1 model=cap_mim_m3_1 W=30 
 N 300 -600 300 -570 {lab=G2}
 N 300 -510 300 -440 {lab=VSS}
 T {C1: 6 x 30x30 um MIM, about 11 pF: with R1
-holds the clamp on past 0.8 us at the
-shortest RC (DR12)} 420 -570 0 0 0.2 0.2 {}
+holds the clamp on 2.2 us at the shortest
+RC, VPP held at 5.5 V (DR12, esd_ontime)} 420 -570 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 -900 0 0 {name=P4 W=1 L=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0}
 N 620 -1000 620 -930 {lab=H}
@@ -66,12 +66,15 @@ N 1070 -820 1190 -820 {lab=H}
 N 1190 -820 1190 -1000 {lab=H}
 T {P3A 0.42/4: small first stage so the
 VDD hold overpowers it} 1210 -870 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1050 -540 0 0 {name=N2A W=1 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
-ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1050 -540 0 0 {name=N2A W=0.42 L=8 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0}
 N 1070 -510 1070 -440 {lab=VSS}
 N 1070 -540 1190 -540 {lab=VSS}
 N 1190 -540 1190 -440 {lab=VSS}
-T {N2A 1/0.5: first stage pull-down} 1210 -560 0 0 0.2 0.2 {}
+T {N2A 0.42/8: weak pull-down, ratioed with
+P3A so the first stage trips near H / 2
+(G2 2.44..2.72 V): the on-time follows RC,
+not Vth (esd_ontime)} 1210 -530 0 0 0.2 0.2 {}
 N 1030 -820 1030 -600 {lab=G2}
 N 1030 -600 1030 -540 {lab=G2}
 N 1070 -790 1070 -750 {lab=X}

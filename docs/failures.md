@@ -243,3 +243,30 @@ Runs are `signoff sim signoff/runpadswitch.toml BENCH --corner C`, each on the t
 - **A flow that cannot meet the first SDC.** TRIM's outputs missed a 10 ns output bound by 7.3 ns at the slow
   corner while the copy took the sense latches' Q through open latches (the input's 15 ns bound plus the latch);
   with TRIM opened in the low phase the path starts at the falling edge and the setup slack is met.
+
+## Helpers' findings in the leaf cells (2026-12-23)
+
+Runs named here are listed in runs/esd_ontime.txt (the clamp) or were `signoff sim` runs of wake (five corners),
+model (tt) and column_mc (ss, 5 seeds) on 98b81d4's tree before and after the bias change.
+
+- **Clamp on-time set by the NMOS threshold** (find_esdclamp_ontime_vth). With VPP held at 5.5 V after a 10 ns
+  edge (`esd_ontime`), the clamp let go after 598 ns (sf with res and cap low, 125 C) to 1415 ns (fs with res and
+  cap high, -40 C), 675 ns at ff: under the 0.8 us of the architecture's clamp row. Cause: the first stage (P3A
+  0.42/4 against N2A 1/0.5) tripped at G2 = Vth(N2A) + 0.26 to 0.29 V (0.87 to 1.31 V), so the on-time was about
+  RC x Vtrip / H and followed the threshold. The HBM bench hid it: the pad and H sag with the source's current
+  and the detector held (only ff at 2 kV let go, at 1146 ns with 1.7 V left on the source). Fix: N2A 0.42/8, a
+  weak pull-down ratioed with P3A. The trip is now 2.44 to 2.72 V at every corner and temperature, whatever the
+  threshold (0.58 to 1.04 V), and the on-time 2.22 us (sf, res and cap low, 125 C) to 3.83 us (ss at 125 C). The
+  HBM bench holds the whole 3 us at every corner, 1 and 2 kV (pad at most 6.90 V at sf, 2 kV, from 6.77 V).
+  `io` (also at VDD 2.5 V) and `ramp` read as before at the five corners; `io_read` at tt: 0 bit errors. The cost, VPP rising with VDD and VCC at 0 V (`ramp_novdd`): the fastest rise that leaves the clamp off
+  went from 30 to 50 us at the five corners, and from 40 or 50 us to 70 us at ss and at fs with res and cap high,
+  both at 125 C. The 1 ms ramps of `seq` stay off (at most 1.59 uA, leakage). A first try, P3A 4/0.5 against N2A
+  1/0.5 (trip 2.75 to 2.89 V), was not kept. It let 84 uA through the clamp on io's 2 ns edges at fs with VDD at
+  2.5 V (2e-6 uA before; DR5), because the VDD hold could not overpower the stronger P3A.
+- **Bias resistor at a width the kit does not characterise** (find_bias_r1_width). R1 was res_high_po 1 x 33 um.
+  The kit wraps the scalable res_high_po only at 0.35, 0.69, 1.41, 2.85 and 5.73 um
+  (rescap/sky130_fd_pr__model__res.model.spice), and Magic's generator draws only those widths (wmin = wmax). Fix:
+  res_high_po_1p41 with L = 47 um, the same 11.1 kohm by the kit's formula. The model is continuous in width, so
+  the figures hardly moved. Settled reference (`wake`): 4.853 -> 4.851 uA at tt, 3.099 -> 3.093 uA at ss,
+  7.193 -> 7.211 uA at ff. model_settle: 1.85 -> 1.74 % at tt. `column_mc` at ss, 5 seeds: margin 20.28..21.48
+  -> 20.23..21.44 %, 0 bit errors.
