@@ -41,6 +41,9 @@ the part of the work that will close it. Every figure names its run:
 - **P2**: `signoff run signoff/padsw_core.toml`, 2026-12-23 07:38 UTC, on f9ddd61's tree: SIGNOFF PASS (core drop
   73.9 to 132.4 mV, worst at sf, as P1).
 - **FL1**: the flow run of `make build` on 5068756 (docs/flow.md).
+- **H1**: `signoff sim records/runpadswitch.toml chk_senselatch_hold` and `chk_senselatch_hold_col`, one corner at a
+  time at the five corners, 2026-12-23, on e934222's tree (find_senselatch_hold; schematic: neither bench holds
+  the drawn core).
 - **S3, E1, M1** (first cut, 2026-12-22, on e88981f and 6815e4a): the runs the figures of the first cut came from;
   kept below only where a row was not run again.
 - **F1**: block decks in the first cut's design folders (not kept in the project), 2026-12-22, five corners. These
@@ -97,8 +100,19 @@ in signoff/pending until a run settles it): the level shifter's contention when 
 (`find_lvlshift_keep_contention`); the keeper's PK conducting whenever H exceeds VDD + |Vtp|
 (`find_supkeep_pk_current`); the clamp's on-time following the NMOS threshold (`find_esdclamp_ontime_vth`); the
 bias resistor's width outside the kit's characterised set (`find_bias_r1_width`); the sense latch's hold at the
-SAE edge (`find_senselatch_hold`). Two notes were only text and are mended in the sheets: the pull-up's C1 load
+SAE edge (`find_senselatch_hold`, now checked: see below). Two notes were only text and are mended in the sheets: the pull-up's C1 load
 (about 2.5 pF, not 2) and its rail capacitor (about 3.6 pF, not 4).
+
+The sense latch's hold at SAE's rising edge (`find_senselatch_hold`; H1). CKB is SAE through one local inverter, so
+the master's NMOS input gate stays on for that delay after SAE rises. One latch with SAE from the sequencer's own
+output cell (kit buf_2, eight latches and 20 fF on the line: 0.61 to 1.04 ns 10-90 %), bisection of a 0.1 ns SN
+edge: the hold time is -91 to -37 ps over the five corners (SN rising; -30 to +34 ps with a 10 % clock-to-Q
+push-out limit, +34 ps at ss), -676 to -163 ps for SN falling; setup 229 to 797 ps; A, the master's input, may
+cross VCC/2 from 132 ps after SAE at the latest corner (ss). In the read column at the sequencer's order (WLEN[k]
+falls and WLEN[k+1] rises on SAE's edge, SAE 1.22 to 1.51 ns after WLEN, more than the routed design's 1.13 ns at
+the slow Liberty corner), a changing sense node leaves its level by 10 % of VCC 1.5 ns after SAE at the earliest
+(ss), crosses VCC/2 6.5 ns after it and A 8.6 ns after it (ff) at the earliest: the latch has more than 1.4 ns of
+hold margin, over 6 ns at the VCC/2 points; every bit right. Not a problem at these timings; no change to the latch.
 
 ## Layout of the pad-switch core
 
