@@ -109,7 +109,9 @@ rows as "on the schematic", since not every block is drawn), the power-down and 
 runs **G0** (`signoff sim ... pd --corner ff` and `active --corner tt` one at a time, on the tree that became 5068756
 with an earlier routed netlist; every later run of these two benches ran out of time, see "What is open"), the
 thin-oxide span from
-**W7** (`signoff sim ... wake` on f9ddd61's tree). S6 itself ended SIGNOFF FAIL: `pd` and `active` ran past their
+**W7** (`signoff sim ... wake` on f9ddd61's tree), the ESD rows from **C1** (CI's sign-off on a fresh clone of
+2650c43, after the clamp detector's first stage was ratioed in 7b3f1bc; the schematic column's ESD figures predate
+that change). S6 itself ended SIGNOFF FAIL: `pd` and `active` ran past their
 30 minutes and the planted model fault stopped the model bench at fs; both are mended in f9ddd61, and CI's run of
 the final tree is the check of that (see the closing note of the issue). The schematic column is run **S4**
 (a1bd993). "Worst" is the worst of the five corners tt, ss, ff, sf, fs.
@@ -121,13 +123,13 @@ the final tree is the check of that (see the closing note of the issue). The sch
 | read column, 30 mismatch seeds at ss: bits wrong | 0 | 0 (smallest trip margin over the five corners 21.2 %, sigma/mean 0.161 at ss, 0.147 at ff), S6 | 0 |
 | program mode, 3.2 mA from the rail: VPP-to-rail drop | <= 250 mV | 132.3 mV (sf), S6 | 141.0 mV (sf) |
 | I/O mode, VPP swept 0 to 5.4 V: rail from VDD | <= 100 mV | 16.0 mV (sf), S6 | 16.6 mV (sf) |
-| ESD 1 kV, VDD floating: pad | <= 9 V | 6.25 V (fs), S6 | 6.23 V (fs) |
-| ESD 1 kV, VDD floating: OTP rail | <= 1.0 V | 0.32 V (ff), S6 | 0.24 V (ff) |
+| ESD 1 kV, VDD floating: pad | <= 9 V | 6.03 V (fs), C1 | 6.23 V (fs) |
+| ESD 1 kV, VDD floating: OTP rail | <= 1.0 V | 0.31 V (ff), C1 | 0.24 V (ff) |
 | VPP ramp 0 to 5.4 V in 10 us, VDD on: clamp current | <= 100 uA | 1.59 uA (sf), S6 | 1.59 uA (sf) |
 | power-down current, VPP = VDD, the sequencer on the kit's cells | <= 10 uA | 1.71 uA (ff), of which the sequencer 0.82 uA; the sign-off runs ran out of time (pending), G0 | 5.55 uA (ff), sequencer not counted |
 | active read current, typical, the sequencer on the kit's cells | <= 400 uA | 266.1 uA (tt), of which the sequencer 24.8 uA, G0 | 241.4 uA, sequencer not counted |
 | stretch: wake-up within 250 ns | <= 250 ns | 397.4 ns: missed, S6 | 397.4 ns: missed |
-| stretch: ESD 2 kV pad / rail | <= 9 V / 1.0 V | 6.77 V (ff) / 0.42 V (ff), S6 | 6.81 V / 0.33 V |
+| stretch: ESD 2 kV pad / rail | <= 9 V / 1.0 V | 6.90 V (sf) / 0.41 V (ff), C1 | 6.81 V / 0.33 V |
 | model against transistors, bias enable to slowest sense node | <= 15 % | 9.3 % (ss), S6 | - |
 | sequencer bench failures / unknown outputs after reset (RTL and routed) | 0 / 0 | 0 / 0 and 0 / 0, S6 | 0 / 0 (RTL) |
 | sequencer OpenROAD flow: DRC, antennas, derate | 0, 0, >= 5 % | 0, 0, 5 %, S6 | - |
@@ -150,14 +152,21 @@ sequencer; the bench now holds the routed sequencer in reset, and the 24 cases a
 
 ## What is open
 
-signoff/pending lists every item not met, with its figure and run. **CI is red on the last tree**: `pd` (five
-corners) and `active` with the routed sequencer on the kit's cells ran out of their 60 minutes in CI's sign-off
-(six such decks at once), as they had run out of 30 minutes in S6; one at a time, with an earlier routed netlist,
-they took 14.5 and 3 minutes (G0), and the cause of the slowdown since is not found. They stand in signoff/pending
-(pd_current, pd_false_programs, active_current) with that reason. Out of reach after three recorded attempts:
-wake_thin_oxide (a question to the architecture's owner stands). Not yet closed and not shown out of reach, each
-with its reason there: DR13's 20 % margin under mismatch (`sense_margin_mismatch`), G1's lag on an ESD edge
-(`esd_g1_lag`), word lines while VCC is absent on a 1 us VPP-first ramp (`dr6_wordline_vcc_absent`), DR11's
-planted fault without the clock gate (`dr11_clock_gate_fault`, a pd rerun at five corners being too long for CI),
-two slew-limit pins in the routed sequencer (`flow_max_slew`), the mismatch record to be made again
-(`mismatch_record_stale`), and five findings of the helpers that redrew the leaf schematics (`find_*`).
+CI (`bash .ci/run`) ran on a fresh clone of 2650c43 with an empty HOME (C1, 2026-12-23 15:05 to 16:20 UTC) and
+exited 0: padsw_core SIGNOFF PASS; runpadswitch SIGNOFF OPEN, 37 of 41 rows passed and every planted fault caught,
+the four rows left being on signoff/pending, which lists every item not met, with its figure and run. `pd` (five
+corners) and `active` with the routed
+sequencer on the kit's cells run past their 60 minutes in the sign-off (S6, CI on 4500ed9, C1 on 2650c43); one at
+a time, with an earlier routed netlist, they took 14.5 and 3 minutes (G0). A profile of the active deck (T1,
+docs/failures.md) finds 4.5 minutes of ngspice set-up for the sequencer's 4,082 transistors and, once the read
+starts, 20 to 30 time points a nanosecond at about 0.16 s each; why the step stays that small is not found. They
+stand in signoff/pending (pd_current, pd_false_programs, active_current) with that reason. Out of reach after three
+recorded attempts: wake_thin_oxide (a question to the architecture's owner stands). Not yet closed and not shown out
+of reach, each with its reason there: DR13's 20 % margin under mismatch (`sense_margin_mismatch`), G1's lag on an
+ESD edge (`esd_g1_lag`), word lines while VCC is absent on a 1 us VPP-first ramp (`dr6_wordline_vcc_absent`),
+DR11's planted fault without the clock gate (`dr11_clock_gate_fault`), two slew-limit pins and SAE's load in the
+routed sequencer's constraints (`flow_max_slew`, `flow_sae_load`), the mismatch record to be made again
+(`mismatch_record_stale`), and three findings of the helpers that redrew the leaf schematics, now measured: the
+shifters' contention with KEEP and IN high, the keeper's PK current in program mode, and KEEP_D never asserted at
+ff and sf (`find_*`, run K1). Two other findings were fixed (the clamp's on-time, the bias resistor's width; B1)
+and one shown harmless (the sense latch's hold; H1).

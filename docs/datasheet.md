@@ -23,6 +23,12 @@ the corner's parameters from its block decks; *core*: the drawn core alone, extr
   master input gate at L = 0.15; see docs/failures.md), for the thin-oxide span.
 - **P2**: `signoff run signoff/padsw_core.toml`, 2026-12-23 07:38 UTC, on f9ddd61's tree (the drawn core alone).
 - **S4**: the schematic sign-off run, 2026-12-23 01:15 UTC, a1bd993.
+- **C1**: CI's `signoff run signoff/runpadswitch.toml` on a fresh clone of 2650c43 (the clamp's first stage ratioed and
+  R1 of the bias at a characterised width, 7b3f1bc), 2026-12-23 15:05 to 16:20 UTC, SIGNOFF OPEN (37 of 41 rows met; pd and active past their time): the ESD rows. The wake-up time and the thin-oxide
+  span read the same as in W7 at every corner (397.44 ns; 2.090 V at ff). Other rows are quoted from S6, before that
+  change; B1 found the bias change moves the reference current and the sense margins by under 0.3 % and 0.2 points.
+- **B1**: the clamp's on-time and VPP rise without VDD (`esd_ontime`, `ramp_novdd`, record benches) on 7b3f1bc's
+  tree, named in docs/review.md.
 - **E3**, **Q2**, **FL1**: the ESD and power-sequencing records and the flow run, named in docs/review.md and
   docs/flow.md.
 
@@ -94,13 +100,15 @@ the corner's parameters from its block decks; *core*: the drawn core alone, extr
 
 | figure | limit | value | mark, run |
 |---|---|---|---|
-| 1 kV (0.67 A): pad | <= 9 V | 6.25 V (fs) | extracted, S6 |
-| 1 kV: OTP rail | <= 1.0 V | 0.32 V (ff) | extracted, S6 |
-| stretch: 2 kV (1.33 A): pad / rail | <= 9 V / 1.0 V | 6.77 V (ff) / 0.42 V (ff): met | extracted, S6 |
-| crossed resistor and capacitor corners, 0.5 to 2 kV, -40 and 125 C: pad / rail | | at most 6.95 V / 0.40 V; detector holds through 3 us in all 16 cases | extracted, E3 |
+| 1 kV (0.67 A): pad | <= 9 V | 6.03 V (fs) | extracted, C1 |
+| 1 kV: OTP rail | <= 1.0 V | 0.31 V (ff) | extracted, C1 |
+| stretch: 2 kV (1.33 A): pad / rail | <= 9 V / 1.0 V | 6.90 V (sf) / 0.41 V (ff): met; the detector holds the whole 3 us at every corner | extracted, C1 |
+| crossed resistor and capacitor corners, 0.5 to 2 kV, -40 and 125 C: pad / rail | | at most 6.95 V / 0.40 V; detector holds through 3 us in all 16 cases (before the detector's first stage was ratioed in 7b3f1bc; not run again) | extracted, E3 |
 
-An estimate without snapback (the specification's). The slowest VPP rise without VDD that leaves the clamp off is
-not measured yet (DR12).
+An estimate without snapback (the specification's). A VPP rise without VDD of 50 us or slower leaves the clamp off at
+the five corners, 70 us at 125 C with resistors and capacitors high; faster rises fire it, as an ESD event does (DR12;
+`ramp_novdd`, schematic clamp, B1). With VPP held at 5.5 V after a 10 ns edge the clamp stays on 2.22 to 3.83 us
+(`esd_ontime`, B1).
 
 ## Power-up (supplies in any order)
 

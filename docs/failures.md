@@ -205,6 +205,14 @@ Figures are `model.settle_error_pct` (`signoff sim ... model`), the stimulus of 
   run-time copy of the kit's model file without the unused bins made it 5 minutes, but the sign-off loads the
   kit's models itself, so the project does not use it: `pd` at ff takes 14.5 minutes (sparse solver replaced by
   KLU and a 20 ns largest step, which halved the analysis), `active` at tt 3 minutes.
+- **pd and active past their time with the final routed netlist (open).** On 5068756's and later trees `pd` and
+  `active` ran out of 30, then 60 minutes (S6, CI on 4500ed9). Profile (T1, the active deck at tt alone, by hand):
+  4.5 minutes of set-up for the 4,082 transistors of the routed sequencer (hold buffers 568 and port buffers 414 of
+  them), 16,423 nodes with BSIM4's body network, about 0.16 s a time point against 0.04 s for the routed sequencer
+  alone; up to PD's fall 2.2 points a nanosecond, from the read's start 20 to 30 (a 30 ps median step from 305 to
+  322 ns, the logic static and no saved node ringing); Gear integration took more points, not fewer. The deck had
+  run 50 CPU minutes unfinished. Cause not found yet; what is left to try: the netlist without port buffers and with
+  fewer hold buffers, and the analog node that sets the step during the read (device charges are not saved).
 - **Free-running clock buffers in power-down.** With today's clock gate (a latch and an AND gate), the tree
   builder balanced the latch's clock pin against the gated registers and put nine clkbuf_8 on the free-running
   CLK; at tt, 27 C, 20 MHz they draw 7.8 uA from VCC with PD high, over the architecture's 3.6 uA budget for the

@@ -42,8 +42,20 @@ the part of the work that will close it. Every figure names its run:
   73.9 to 132.4 mV, worst at sf, as P1).
 - **FL1**: the flow run of `make build` on 5068756 (docs/flow.md).
 - **H1**: `signoff sim records/runpadswitch.toml chk_senselatch_hold` and `chk_senselatch_hold_col`, one corner at a
-  time at the five corners, 2026-12-23, on e934222's tree (find_senselatch_hold; schematic: neither bench holds
+  time at the five corners, 2026-12-23, on 294efcc's tree (find_senselatch_hold; schematic: neither bench holds
   the drawn core).
+- **K1**: `signoff sim records/runpadswitch.toml chk_lvlshift_keep --at vppm=0,1` and `chk_supkeep_pk --at vddp=3.0,2.7`,
+  one corner at a time at the five corners, 2026-12-23 before 13:00 UTC, on 98b81d4's tree with the two record
+  benches of 3e50156 (the drawn core extracted).
+- **B1**: `signoff sim records/runpadswitch.toml esd_ontime` (five corners, each at -40, 27 and 125 C, and the
+  records' crossed corners sf_rclow and fs_rchigh) and `ramp_novdd`, and `signoff sim signoff/runpadswitch.toml`
+  esd, ramp, io (five corners), io_read (tt), wake (five corners), model (tt), column_mc (ss, 5 seeds), before and
+  after the clamp's and the bias's change, 2026-12-23 12:30 to 13:05 UTC; the clamp's figures are in
+  runs/esd_ontime.txt (7b3f1bc).
+- **T1**: the `active` deck of `signoff sim signoff/runpadswitch.toml active --corner tt` (98b81d4's tree) run in
+  ngspice by hand with its analysis stopped every 25 ns (`rusage`), once more with every node saved to 322 ns,
+  once with Gear integration, and the routed sequencer alone for 600 ns with the same clock, 2026-12-23 12:10
+  to 14:30 UTC: the profile quoted in signoff/pending for pd and active.
 - **S3, E1, M1** (first cut, 2026-12-22, on e88981f and 6815e4a): the runs the figures of the first cut came from;
   kept below only where a row was not run again.
 - **F1**: block decks in the first cut's design folders (not kept in the project), 2026-12-22, five corners. These
@@ -60,9 +72,9 @@ the part of the work that will close it. Every figure names its run:
 | DR7 | ESD: the OTP rail follows the pad before P2 turns off | `esd` prints min(C1 - VPP), max(VPP - G1) and the peak of VDD | rail at most 0.24 V at 1 kV and 0.33 V at 2 kV; C1 - VPP down to -1.02 V; VPP - G1 up to 5.17 V at 1 kV and 5.30 V at 2 kV; VDD peak at most 0.10 V at 1 kV (S4); rail at most 0.31 V over the crossed RC sweep (E2) | rail limit closed; G1 lags the pad by more than \|Vtp\| in the first nanoseconds (open, `esd_g1_lag`) |
 | DR8 | program entry and exit race the read path | `prog` enters program mode with PD and PROG rising together in the middle of a read; logic bench checks the order | false programs 0 at every corner; charge back into VDD 0.19 to 0.51 pC at entry (S4); dead time 0.94 to 1.49 ns at entry, 4.0 to 9.4 ns at exit (F1); PROG_EN two cycles after the read path is off, read path off two cycles after PROG_EN falls (S4, `logic`) | closed. The exit charge (8.2 to 9.5 pC, S4) is mostly the rail capacitance returning from VPP to VDD, not shoot-through |
 | DR9 | a reset while PD is low loses the trims | logic bench resets in every cycle 0 to 11 of a read with PD low | READY and the right pattern within 400 ns each time, RTL and routed netlist (S6, `logic`) | closed |
-| DR10 | detector RC corners misjudged | `make esd-sweep`: 0.5, 1, 1.5, 2 kV, res high with cap low and res low with cap high, -40 and 125 C | pad at most 6.96 V and rail at most 0.31 V (2 kV, 125 C); the detector holds through the 3 us run in all 16 cases (source at most 0.63 V at 3 us) (E2) | closed for typical devices; the crossed RC at the process corners is not run (the kit's crossed sections are typical), and the on-time's dependence on the NMOS threshold is open (`find_esdclamp_ontime_vth`) |
+| DR10 | detector RC corners misjudged | `make esd-sweep`: 0.5, 1, 1.5, 2 kV, res high with cap low and res low with cap high, -40 and 125 C | pad at most 6.96 V and rail at most 0.31 V (2 kV, 125 C); the detector holds through the 3 us run in all 16 cases (source at most 0.63 V at 3 us) (E2) | closed. The sweep (typical devices) was made before the detector's first stage was ratioed and is not run again; the on-time with VPP held, at the five corners and at the records' crossed corners sf_rclow and fs_rchigh, is 2.22 to 3.83 us with N2A 0.42/8, against 598 to 1415 ns with N2A 1/0.5, whose trip followed its threshold (B1, runs/esd_ontime.txt) |
 | DR11 | the sequencer's power-down current was not counted | clock gate in the sequencer (rpsw_cg, the kit's dlclkp in synthesis, so CLK drives that cell alone); `pd` and `active` run the routed netlist on the kit's cell SPICE and print its VCC current apart (i_seq_ua) | pd at ff 1.71 uA of which the sequencer 0.82 uA, clock running; active 266.1 uA at tt, of which the sequencer 24.8 uA (G0); the logic bench checks that the clock stops in power-down (S6) | closed but for the planted fault without the clock gate (`dr11_clock_gate_fault`) |
-| DR12 | ESD clamp lets go while the source still holds tens of volts | `esd` runs 3 us, prints the detector's release time and the source voltage then | at 1 kV the detector does not release within 3 us at any corner; at 2 kV ff it releases at 1160 ns with 1.6 V left (S4); no release within 3 us in the crossed sweep (E2); a 1 us VPP rise without VDD fires the clamp, a 1 ms one does not (Q1), the figure the datasheet will give | closed |
+| DR12 | ESD clamp lets go while the source still holds tens of volts | `esd` runs 3 us, prints the detector's release time and the source voltage then | at 1 kV the detector does not release within 3 us at any corner; at 2 kV ff it releases at 1160 ns with 1.6 V left (S4); no release within 3 us in the crossed sweep (E2); a 1 us VPP rise without VDD fires the clamp, a 1 ms one does not (Q1); with the ratioed first stage the detector holds the whole 3 us at 1 and 2 kV at every corner, and a rise of 50 us or slower without VDD leaves the clamp off at the five corners, 70 us at 125 C with res and cap high (B1, `ramp_novdd`) | closed |
 | DR13 | untrimmed reference too close to the programmed cell | `wake` prints the smallest margin at every corner; `column_mc` prints the reference margin and, since RC3, each amplifier's trip margin, at every corner and under 30 seeds at ss and ff | reference margin 21.0 to 38.6 % at the corners (S4, `wake`); trip margin 21.2 to 40.8 % at the corners (S4, column_trip_margin); under 30 seeds: reference margin down to 18.5 % (ss) and 21.9 % (ff), trip margin down to 14.7 % (ss) and 16.7 % (ff), 0 bit errors, sigma / mean of one amplifier's trip margin 0.161 (ss) and 0.147 (ff) against 1 / 4.5 (M2, S4) | bits and the 4.5-sigma spread closed; open: 20 % under mismatch (`sense_margin_mismatch`) |
 | DR14 | pd and active measured the wrong quantity | `pd` settles 6 us from a reset in power-down and averages the last 1 us; `pd` and `active` print each supply and the sum of magnitudes | pd 1.71 uA at ff (VDD 0.36, VCC 0.84, VPP 0.51 uA); active 266.1 uA at tt (VDD 170.2, VCC 95.8) (G0) | open: pd and active with the routed sequencer ran out of time in S6 and CI (pending); the check against a 1 ms run at ff not run yet |
 | DR15 | sf and fs meant the reverse | corners as the locked limits file sets them; `prog` worst at sf | drop 141.0 mV at sf, the largest (S4) | closed |
@@ -93,15 +105,31 @@ runs on copies. Each is kept as a row, a record or an open item of the project.
 | RC4 | leaf schematics were written from device lists | each leaf redrawn in xschem with wires, signal flow left to right, supplies at the top, VSS at the bottom, reasons beside the devices; tools/schematics and its CI check removed | reading; each redrawn cell's netlist compared with the grid schematic's (ports, devices, terminals, sizes) | 0 differences in all ten cells (the eight unchanged cells against e012b7b's; senseamp and progdrv against netlists of their new device lists, senseamp once more at its final sizes) | closed |
 | RC5 | the ESD rows could not be judged as locked | the locked rows carry their reason; make esd-check and its CI step removed | `signoff run` judges esd_pad, esd_rail and the 2 kV stretch rows | pad 5.26 to 6.23 V and rail 0.13 to 0.24 V at 1 kV; 6.81 V and 0.33 V at 2 kV (S4) | closed |
 | RC6 | three budgets of the plan were infeasible | architecture, section 5: corrections 1 to 3 | correction 1 (well selector): `io` sweeps through the zone where the pair is off and `io_read` reads there on 2 ns edges; correction 2 (keeper window 0.8 to 1.5 V): keeper trip 0.88 to 1.25 V (F1) and `make seq`; correction 3 (per-block currents): the `pd` and `active` totals | rail 7.8 to 16.6 mV from VDD over the sweep, 67.1 mV at most on the edges, bits right (S4); keeper inside the window (F1, not repeated by a project bench); pd at most 5.55 uA, active 241.4 uA at tt (S4) | the pending rows wellsel_tracking, supkeep_vcc_threshold, bias_off_current and sense_amp_current are removed: each figure now holds against its corrected budget |
-| RC7 | power-down at ff 125 C is at risk once the sequencer counts | lean logic (staging bytes and TRIM as latches loaded by gated clocks, byte 3 held once by the sense latches, the kit's clock gate; 205 cells out of synthesis against 305); the core-domain analog leakage cut (the sense latches' thin devices at L = 0.5: they drew 6.08 of the 6.96 uA at ff) | `pd` with the routed sequencer on the kit's cells, every corner | pd at ff 1.71 uA, of which the sequencer 0.82 uA (G0), against 6.96 uA without the sequencer before (S5); the Liberty estimate of the first cut's sequencer was 2.6 uA at 100 C | closed |
+| RC7 | power-down at ff 125 C is at risk once the sequencer counts | lean logic (staging bytes and TRIM as latches loaded by gated clocks, byte 3 held once by the sense latches, the kit's clock gate; 205 cells out of synthesis against 305); the core-domain analog leakage cut (the sense latches' thin devices at L = 0.5: they drew 6.08 of the 6.96 uA at ff) | `pd` with the routed sequencer on the kit's cells, every corner | pd at ff 1.71 uA, of which the sequencer 0.82 uA (G0), against 6.96 uA without the sequencer before (S5); the Liberty estimate of the first cut's sequencer was 2.6 uA at 100 C | closed in the design run G0 only: the sign-off's `pd` with the final routed netlist runs past its time (pd_current in signoff/pending; profile T1) |
 
-Found while drawing the leaf schematics (the helpers' notes, in cells they could not change; each is an open item
-in signoff/pending until a run settles it): the level shifter's contention when KEEP and IN are high together
-(`find_lvlshift_keep_contention`); the keeper's PK conducting whenever H exceeds VDD + |Vtp|
-(`find_supkeep_pk_current`); the clamp's on-time following the NMOS threshold (`find_esdclamp_ontime_vth`); the
-bias resistor's width outside the kit's characterised set (`find_bias_r1_width`); the sense latch's hold at the
-SAE edge (`find_senselatch_hold`, now checked: see below). Two notes were only text and are mended in the sheets: the pull-up's C1 load
-(about 2.5 pF, not 2) and its rail capacitor (about 3.6 pF, not 4).
+Found while drawing the leaf schematics (the helpers' notes, in cells they could not change), each settled by a run
+since:
+- the level shifter's contention when KEEP and IN are high together (`find_lvlshift_keep_contention`; K1): real. With
+  VCC up, an input high and VDD under the keeper's release (1.84 to 2.71 V by corner), a shifter on H draws 316 to
+  454 uA from H at VPP 5.4 V (8 to 32 uA with VPP = VDD), its outputs held low (word lines at most 0.04 V, pass pair
+  off). No row of the specification runs that supply state; the fix (a 5 V PMOS in series with the sources of P7
+  and P8, gated by KEEP) touches the drawn core and all 14 shifters and stays open.
+- the keeper's PK conducting whenever H exceeds VDD + |Vtp| (`find_supkeep_pk_current`; K1): real. In program mode the
+  keeper draws 0.77 to 1.62 uA against the architecture's 0.5 uA budget; KEEP_H stays at most 2.7 uV. Open.
+- found by the same run: KEEP_D is never asserted at ff and sf, 125 C (`find_supkeep_keepd_hot`): the VDD-domain
+  shifters follow their inputs at low VDD (up to 1.25 V), against DR6's every corner. Open.
+- the clamp's on-time following the NMOS threshold (`find_esdclamp_ontime_vth`; B1): real, fixed. With N2A 1/0.5
+  the on-time with VPP held at 5.5 V was 598 ns (sf, res and cap low, 125 C) to 1415 ns (fs, res and cap high, -40 C), its
+  shortest under the architecture's 0.8 us; N2A is now 0.42/8, ratioed against P3A, so the first stage trips at 2.44 to 2.72 V and the on-time is
+  2.22 to 3.83 us. The detector holds the whole 3 us of `esd` at 1 and 2 kV at every corner; ramp and io
+  unchanged; the fastest VPP rise without VDD that leaves the clamp off moved from 30 to 50 us (70 us at 125 C with res
+  and cap high).
+- the bias resistor's width outside the kit's characterised set (`find_bias_r1_width`; B1): fixed. R1 is
+  res_high_po_1p41, L = 47 um, the same 11.1 kohm; the reference and the margins move by under 0.3 % and 0.2 points.
+- the sense latch's hold at the SAE edge (`find_senselatch_hold`; H1): not a problem, below.
+
+Two notes were only text and are mended in the sheets: the pull-up's C1 load (about 2.5 pF, not 2) and its rail
+capacitor (about 3.6 pF, not 4).
 
 The sense latch's hold at SAE's rising edge (`find_senselatch_hold`; H1). CKB is SAE through one local inverter, so
 the master's NMOS input gate stays on for that delay after SAE rises. One latch with SAE from the sequencer's own
