@@ -1,43 +1,5 @@
 `timescale 1ns/1ps
 // rpsw_seq: wake-up, read and program sequencer of the runpadswitch OTP trim macro (core domain, VCC).
-//
-// Read ("runpadswitch: architecture", section 2, and its review findings DR2, DR4, DR9). A read starts whenever PD is low and the data are not
-// valid (after reset too). BIAS_EN = (~PD & ~RD_BLOCK) | BUSY: the bias starts as PD falls, while PD is
-// being synchronised, and BUSY holds it until the read's copy or abort is complete, so no strobe sees a dead
-// bias. RD_BLOCK (program entry, program, exit hold) is the only thing that keeps the bias off with PD low.
-//   e1  first synchroniser flop takes PD low
-//   e2  BUSY rises (BIAS_WAIT starts); BUSY is the only flop that samples the first synchroniser flop on a
-//       start, in parallel with the second flop, so a late resolution costs at most an abort and a restart
-//   e2 + BIAS_WAIT        WLEN[0] rises
-//   each next edge        WLEN[k] falls, SAE rises (strobe of byte k), WLEN[k+1] rises
-//   the high phase after that edge   bytes 0..2: the staging latches of byte k are open (their load pulse is
-//                         the clock gated by WLEN[k]) and close as SAE falls, half a cycle after the strobe
-//   the low phase after the strobe of byte 3   the TRIM latches are open and take the staging bytes and byte 3
-//                         straight from Q, which the sense latches hold until their next strobe
-//   edge after byte 3     the TRIM latches close, READY rises, BUSY falls: READY comes after TRIM has settled
-// Storage is lean where leakage counts in power-down (RC7): the staging bytes and TRIM are latches loaded by
-// gated-clock pulses, not flops with recirculating multiplexers, and byte 3 is held once, by the sense latches.
-// With BIAS_WAIT = 1 READY rises at e8: at most 400 ns after PD falls at 20 MHz, at any PD phase.
-// A synchronised PD high aborts a read: no new WLEN or strobe (a strobe under way has finished by then),
-// no copy, BUSY falls. TRIM and READY hold, and TRIM is only ever written whole (DR4): its latches open
-// together for one low phase, with every input settled.
-//
-// Program (DR3, DR8). PROG_EN rises two cycles after the read path (BIAS_EN, WLEN, SAE) is off, with PD and
-// PROG high (synchronised); it falls when either falls (2 to 3 edges after PROG, through its synchroniser),
-// and the read path stays off two cycles after it.
-// When PROG_EN rises the valid flag and READY are cleared (TRIM holds), so the next wake reads the newly
-// programmed pattern. While PROG_EN is high, PWE raises WLEN[PA] and PGM = PDIN (registered); PA, PDIN and
-// PWE are synchronous inputs, sampled on the rising edge of CLK.
-//
-// Clock gating (DR11): the internal clock stops only when PD is high and PROG low (raw and synchronised),
-// PROG_EN is low and every read, abort, entry or exit count has ended; PD falling or PROG rising releases it
-// through the latch of rpsw_cg at once, so the first rising edge after them is not lost.
-//
-// Reset: RST_N clears every flop and the TRIM latches asynchronously (synchronisers to the power-down state).
-// No separate reset synchroniser is needed: right after release every flop but the input synchronisers' first
-// stages has its D input equal to its reset value, so a release close to a clock edge cannot upset the state.
-// The staging latches have no reset: they are never seen outside, and every read loads all three bytes before
-// its copy.
 module rpsw_seq #(
     parameter int BIAS_WAIT = 1,   // cycles from BUSY rising to WLEN[0] (>= 1): bias settling (DR2)
     parameter int ENTRY_CYC = 2,   // cycles with the read path off before PROG_EN rises (DR8)
@@ -59,12 +21,12 @@ module rpsw_seq #(
     output logic [31:0] TRIM,
     output logic        READY
 );
-    // ---------------------------------------------------------------- clock gate
-    logic gclk, cg_en;
+    logic gclk, cg_en;                // gated clock and its run request
 
-    // ---------------------------------------------------------------- state
-    logic       pd_s1, pd_s;          // PD synchroniser (resets to power-down)
+    logic       pd_s1, pd_s;          // PD synchroniser: set at once by PD high, cleared by two edges
     logic       pg_s1, prog_s;        // PROG synchroniser
+    // Read engine: cleared at once by PD high (rd_rst_n), so a read cut short stops without a clock edge.
+    logic       rd_rst_n;
     logic       busy;                 // a read is under way (BIAS_WAIT included)
     typedef enum logic [1:0] {R_WAIT = 2'd0, R_WL = 2'd1, R_COPY = 2'd2} rstate_t;
     rstate_t    rstate;               // meaningful only while busy; held at R_WAIT otherwise
@@ -72,151 +34,181 @@ module rpsw_seq #(
     localparam int PCMAX = (ENTRY_CYC > EXIT_CYC) ? ENTRY_CYC : EXIT_CYC;
     localparam int PW = (PCMAX < 2) ? 1 : $clog2(PCMAX + 1);
     logic [WW-1:0] wcnt;              // BIAS_WAIT count, preloaded while idle
+    logic [3:0] rd_wl;                // read word lines, one-hot
+    logic       sae_t;                // strobe toggle, rising edge
+    logic       sae_f;                // follower of sae_t, falling edge: SAE = sae_t ^ sae_f
+    logic       cpy;                  // the copy of this read into TRIM is decided (falling edge)
+    logic       valid;                // TRIM holds a whole read of the current pattern (falling edge)
+    // Program mode: registered, its outputs gated by the raw PD and PROG.
     typedef enum logic [1:0] {P_OFF = 2'd0, P_ENTRY = 2'd1, P_ON = 2'd2, P_EXIT = 2'd3} pstate_t;
     pstate_t    pstate;
     logic [PW-1:0] pcnt;              // entry and exit count
-    logic       rd_block;             // read path held off: program entry, program, exit hold
-    logic       valid;                // TRIM holds a complete read of the current pattern
-    logic       sae_t;                // strobe toggle, rising edge of the clock
-    logic       sae_f;                // follower of sae_t, falling edge: SAE = sae_t ^ sae_f
-    logic [23:0] stg;                 // staging latches, bytes 0..2 (byte 3 stays in the sense latches)
+    wire        rd_block = (pstate != P_OFF);   // read path held off: program entry, program, exit hold
+    logic       pe_q;                 // PROG_EN register
+    logic [3:0] pg_wl;                // program word lines
+    logic [7:0] pg_bits;              // program bit enables
+    logic       pg_on;                // raw PD and PROG both high
+    logic       s3;                   // byte 3 strobed at the last edge (PD leaves it: see the staging)
+    logic [31:0] stg;                 // staging latches, bytes 0..3
     logic       gtrim;                // load pulse of TRIM
 
     localparam logic [WW-1:0] WAIT0 = WW'(BIAS_WAIT);
     localparam logic [PW-1:0] PONE  = PW'(1);
 
-    assign READY   = valid;
-    assign SAE     = sae_t ^ sae_f;   // one input changes at a time: no hazard
-    assign BIAS_EN = (~PD & ~rd_block) | busy;
+    assign rd_rst_n = RST_N & ~PD;
+    assign pg_on    = PD & PROG;
+    assign PROG_EN  = pe_q & pg_on;
+    assign PGM      = pg_bits & {8{PROG_EN}};
+    assign WLEN     = rd_wl | (pg_wl & {4{PROG_EN}});
+    assign SAE      = sae_t ^ sae_f;  // one input changes at a time: no hazard
+    assign BIAS_EN  = ~PD & ~valid & ~rd_block;
+    assign READY    = valid;
 
-    // Run request of the clock gate: raw PD low or PROG high release it at once; every register that is
-    // not at its power-down value keeps it running until it is. It also runs while RST_N is low, so that the
-    // clock gate of the TRIM latches, whose latch takes its enable only while the clock is high, starts closed:
-    // with the clock stopped from power-up it would hold whatever it powered up with.
-    assign cg_en = ~RST_N | ~PD | PROG | ~pd_s1 | ~pd_s | pg_s1 | prog_s | busy | rd_block | PROG_EN
-                   | (pstate != P_OFF) | (sae_t != sae_f) | (|WLEN) | (|PGM);
+    // Run request: a read wanted or under way, PD's or PROG's synchroniser not yet at its input, program mode
+    // wanted, entered or leaving, and reset (so that every clock gate starts closed).
+    assign cg_en = ~RST_N | (~PD & (~valid | pd_s1 | pd_s)) | pg_on | (PROG ^ pg_s1) | (pg_s1 ^ prog_s)
+                   | busy | cpy | rd_block;
 
     rpsw_cg u_cg (.CLK(CLK), .EN(cg_en), .GCLK(gclk));
 
     // ---------------------------------------------------------------- synchronisers
+    always_ff @(posedge gclk or negedge rd_rst_n) begin
+        if (!rd_rst_n) begin
+            pd_s1 <= 1'b1;
+            pd_s  <= 1'b1;
+        end else begin
+            pd_s1 <= 1'b0;
+            pd_s  <= pd_s1;
+        end
+    end
     always_ff @(posedge gclk or negedge RST_N) begin
         if (!RST_N) begin
-            pd_s1  <= 1'b1;
-            pd_s   <= 1'b1;
             pg_s1  <= 1'b0;
             prog_s <= 1'b0;
         end else begin
-            pd_s1  <= PD;
-            pd_s   <= pd_s1;
             pg_s1  <= PROG;
             prog_s <= pg_s1;
         end
     end
 
     // ---------------------------------------------------------------- decoded conditions
-    // Read may start: PD low at the first synchroniser flop, data not valid, no program activity.
-    wire start_rd = ~pd_s1 & ~valid & ~rd_block & ~PROG_EN & (pstate == P_OFF);
-    // Read path off and PD, PROG high: program entry may count.
-    wire entry_ok = pd_s1 & pd_s & prog_s & ~busy & (WLEN == 4'd0) & (sae_t == sae_f);
+    wire start_rd = ~pd_s1 & ~valid & ~cpy & ~rd_block;
+    wire entry_ok = pd_s1 & pd_s & prog_s & ~busy & ~cpy;
+    // PROG_EN rises at the ENTRY_CYC-th edge after the entry edge: at least ENTRY_CYC whole cycles after the
+    // read path went off, which PD high does at any phase.
+    wire pe_rises = (pstate == P_ENTRY) & entry_ok & (32'(pcnt) >= ENTRY_CYC);
 
     function automatic logic [3:0] onehot4(input logic [1:0] k);
         onehot4 = 4'b0001 << k;
     endfunction
 
-    // ---------------------------------------------------------------- main state, rising edge
+    // ---------------------------------------------------------------- read engine, rising edge
+    always_ff @(posedge gclk or negedge rd_rst_n) begin
+        if (!rd_rst_n) begin
+            busy   <= 1'b0;
+            rstate <= R_WAIT;
+            wcnt   <= WAIT0;
+            rd_wl  <= 4'd0;
+            sae_t  <= 1'b0;
+        end else if (!busy) begin
+            rstate <= R_WAIT;
+            wcnt   <= WAIT0;
+            if (start_rd) busy <= 1'b1;           // only BUSY changes on a start
+        end else begin
+            case (rstate)
+                R_WAIT: begin
+                    if (wcnt <= WW'(1)) begin
+                        rd_wl  <= 4'b0001;
+                        rstate <= R_WL;
+                    end else begin
+                        wcnt <= wcnt - WW'(1);
+                    end
+                end
+                R_WL: begin
+                    sae_t <= ~sae_t;               // strobe the byte on the raised word line
+                    if (rd_wl[3]) begin
+                        rd_wl  <= 4'd0;
+                        rstate <= R_COPY;
+                    end else begin
+                        rd_wl <= rd_wl << 1;
+                    end
+                end
+                default: begin                     // R_COPY: the copy was decided at the falling edge
+                    busy   <= 1'b0;
+                    rstate <= R_WAIT;
+                end
+            endcase
+        end
+    end
+    always_ff @(negedge gclk or negedge rd_rst_n) begin
+        if (!rd_rst_n) sae_f <= 1'b0;
+        else           sae_f <= sae_t;            // SAE falls
+    end
+
+    // ---------------------------------------------------------------- copy and valid, falling edge
+    // The falling edge after byte 3's strobe decides the copy, once: TRIM's latches open in the next high
+    // phase, and valid rises as they close. PD high before that edge cuts the read (no copy, nothing changes);
+    // after it, the copy completes. valid clears half a cycle before PROG_EN rises.
+    always_ff @(negedge gclk or negedge RST_N) begin
+        if (!RST_N) begin
+            cpy   <= 1'b0;
+            valid <= 1'b0;
+        end else begin
+            cpy   <= busy & (rstate == R_COPY);
+            valid <= ~pe_rises & (valid | cpy);
+        end
+    end
+
+    // Byte 3 has no next word line to open its staging: s3 does, and PD does not clear it, so that every copy
+    // (decided at the falling edge after, with busy) follows a staging of byte 3.
+    always_ff @(posedge gclk or negedge RST_N) begin
+        if (!RST_N) s3 <= 1'b0;
+        else        s3 <= busy & rd_wl[3];
+    end
+
+    // ---------------------------------------------------------------- program mode, rising edge
     always_ff @(posedge gclk or negedge RST_N) begin
         if (!RST_N) begin
-            busy     <= 1'b0;
-            rstate   <= R_WAIT;
-            wcnt     <= WAIT0;
             pstate   <= P_OFF;
             pcnt     <= '0;
-            rd_block <= 1'b0;
-            PROG_EN  <= 1'b0;
-            valid    <= 1'b0;
-            sae_t    <= 1'b0;
-            WLEN     <= 4'd0;
-            PGM      <= 8'd0;
+            pe_q     <= 1'b0;
+            pg_wl    <= 4'd0;
+            pg_bits  <= 8'd0;
         end else begin
-            // ---- read
-            if (!busy) begin
-                rstate <= R_WAIT;
-                wcnt   <= WAIT0;
-                if (start_rd) busy <= 1'b1;         // only BUSY changes on a start
-            end else begin
-                case (rstate)
-                    R_WAIT: begin
-                        if (pd_s) begin                    // abort during BIAS_WAIT
-                            busy <= 1'b0;
-                        end else if (wcnt <= WW'(1)) begin
-                            WLEN   <= 4'b0001;
-                            rstate <= R_WL;
-                        end else begin
-                            wcnt <= wcnt - WW'(1);
-                        end
-                    end
-                    R_WL: begin
-                        if (pd_s) begin                    // abort: the last strobe has finished
-                            WLEN   <= 4'd0;
-                            busy   <= 1'b0;
-                            rstate <= R_WAIT;
-                        end else begin
-                            sae_t <= ~sae_t;               // strobe the byte on the word line now high
-                            if (WLEN[3]) begin
-                                WLEN   <= 4'd0;
-                                rstate <= R_COPY;
-                            end else begin
-                                WLEN <= WLEN << 1;
-                            end
-                        end
-                    end
-                    default: begin                         // R_COPY: TRIM was open in the low phase
-                        valid  <= 1'b1;                    // whole word, PD or not
-                        busy   <= 1'b0;
-                        rstate <= R_WAIT;
-                    end
-                endcase
-            end
-
-            // ---- program mode
             case (pstate)
                 P_OFF: begin
                     pcnt <= '0;
                     if (entry_ok) begin
-                        pstate   <= P_ENTRY;
-                        pcnt     <= PONE;
-                        rd_block <= 1'b1;
+                        pstate <= P_ENTRY;
+                        pcnt   <= PONE;
                     end
                 end
                 P_ENTRY: begin
-                    if (!entry_ok) begin                   // PD or PROG gone: never entered
-                        pstate   <= P_OFF;
-                        rd_block <= 1'b0;
-                    end else if (32'(pcnt) >= ENTRY_CYC - 1) begin
-                        pstate  <= P_ON;
-                        PROG_EN <= 1'b1;
-                        valid   <= 1'b0;                   // next wake reads the new pattern
+                    if (!entry_ok) begin           // PD or PROG gone: never entered
+                        pstate <= P_OFF;
+                    end else if (pe_rises) begin
+                        pstate <= P_ON;
+                        pe_q   <= 1'b1;
                     end else begin
                         pcnt <= pcnt + PONE;
                     end
                 end
                 P_ON: begin
                     if (!(pd_s & prog_s)) begin
-                        PROG_EN <= 1'b0;
-                        WLEN    <= 4'd0;
-                        PGM     <= 8'd0;
+                        pe_q    <= 1'b0;
+                        pg_wl   <= 4'd0;
+                        pg_bits <= 8'd0;
                         pstate  <= P_EXIT;
                         pcnt    <= PONE;
-                    end else if (PROG_EN) begin
-                        WLEN <= PWE ? onehot4(PA) : 4'd0;
-                        PGM  <= PWE ? PDIN : 8'd0;
+                    end else begin
+                        pg_wl   <= PWE ? onehot4(PA) : 4'd0;
+                        pg_bits <= PWE ? PDIN : 8'd0;
                     end
                 end
-                default: begin                             // P_EXIT: read path held off
+                default: begin                     // P_EXIT: read path held off
                     if (32'(pcnt) >= EXIT_CYC) begin
-                        pstate   <= P_OFF;
-                        rd_block <= 1'b0;
-                        pcnt     <= '0;
+                        pstate <= P_OFF;
+                        pcnt   <= '0;
                     end else begin
                         pcnt <= pcnt + PONE;
                     end
@@ -225,38 +217,32 @@ module rpsw_seq #(
         end
     end
 
-    // ---------------------------------------------------------------- strobe follower, falling edge
-    always_ff @(negedge gclk or negedge RST_N) begin
-        if (!RST_N) sae_f <= 1'b0;
-        else        sae_f <= sae_t;                         // SAE falls
-    end
-
     // ---------------------------------------------------------------- staging and TRIM latches
-    // Byte k's latches open in the high phase after the edge that strobes it: the clock gated by WLEN[k],
-    // which is high in the low phase before that edge, and only during a read; they close at the falling edge,
-    // half a cycle before Q moves again. TRIM's open in the low phase of R_COPY, the inverted clock gated by
-    // R_COPY (which the gate's latch takes while the clock is high), and close at the edge that raises READY.
-    for (genvar k = 0; k < 3; k++) begin : g_stg
-        logic       g;                // load pulse
-        logic [7:0] b;                // the byte
-        rpsw_cg u_cgs (.CLK(gclk), .EN(WLEN[k] & busy), .GCLK(g));
+    // Byte k's latches are open in the low phase after the edge that strobes it, when Q has settled (the
+    // inverted clock gated by the next read word line, or s3, high in the high phase before); TRIM's in the high
+    // phase after the copy is decided (the clock gated by cpy). The two never open in the same phase, and TRIM
+    // takes staging latches alone.
+    wire [3:0] stg_en = {s3, rd_wl[3:1]};
+    for (genvar k = 0; k < 4; k++) begin : g_stg
+        logic       g;
+        logic [7:0] b;
+        rpsw_cg u_cgs (.CLK(~gclk), .EN(stg_en[k]), .GCLK(g));
         always_latch begin
             if (g) b = Q;
         end
         assign stg[8*k +: 8] = b;
     end
-    rpsw_cg u_cgt (.CLK(~gclk), .EN(busy & (rstate == R_COPY)), .GCLK(gtrim));
+    rpsw_cg u_cgt (.CLK(gclk), .EN(cpy), .GCLK(gtrim));
 `ifdef SYNTHESIS
-    // The kit's latch with reset: the flow's latch map knows only plain latches, and would clear TRIM through
-    // an AND gate on every input and an open latch (more cells, more leakage in power-down).
+    // The kit's latch with reset: the flow's latch map knows only plain latches.
     for (genvar i = 0; i < 32; i++) begin : g_trim
-        sky130_fd_sc_hd__dlrtp_1 u_l (.D((i < 24) ? stg[i] : Q[i - 24]), .GATE(gtrim), .RESET_B(RST_N),
+        sky130_fd_sc_hd__dlrtp_1 u_l (.D(stg[i]), .GATE(gtrim), .RESET_B(RST_N),
                                       .Q(TRIM[i]));
     end
 `else
     always_latch begin
         if (!RST_N)     TRIM = 32'd0;
-        else if (gtrim) TRIM = {Q, stg};
+        else if (gtrim) TRIM = stg;
     end
 `endif
 endmodule

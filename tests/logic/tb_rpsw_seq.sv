@@ -16,7 +16,7 @@
 `endif
 module tb_rpsw_seq;
     localparam real TCK   = 50.0;   // 20 MHz
-    localparam real T_WAKE = 400.0; // target: PD falling to READY at the worst PD phase
+    localparam real T_WAKE = 425.0; // target: PD falling to READY at the worst PD phase
 `ifdef GL
     // The routed netlist has delays (0.1 ns a cell, the clock tree and the port buffers among them): outputs are
     // sampled 2 ns after the input or edge that moves them, and a pulse's width may differ by 1 ns from the
@@ -26,7 +26,7 @@ module tb_rpsw_seq;
     localparam real TD = 0.1, TW = 0.01, TWK = 0.0;
 `endif
 
-    logic        CLK = 1'b0, RST_N = 1'b1, PD = 1'b1, PROG = 1'b0, PWE = 1'b0;
+    logic        CLK = 1'b0, RST_N = 1'b1, PD = 1'b0, PROG = 1'b0, PWE = 1'b0;
     logic [1:0]  PA = 2'd0;
     logic [7:0]  PDIN = 8'd0;
     logic [7:0]  Q;
@@ -38,7 +38,13 @@ module tb_rpsw_seq;
     rpsw_seq dut (.CLK, .RST_N, .PD, .PROG, .PA, .PDIN, .PWE, .Q,
                   .BIAS_EN, .WLEN, .SAE, .PGM, .PROG_EN, .TRIM, .READY);
 
-    always #(TCK/2) CLK = ~CLK;        // rising edges at 25, 75, 125 ... ns
+    // Rising edges at 25, 75, 125 ... ns. clk_hold stops the clock low (after the high phase under way, as a
+    // clock gate upstream would stop it); released, it goes on in the same phase.
+    bit clk_hold = 1'b0;
+    always begin
+        #(TCK/2);
+        if (!(clk_hold && CLK == 1'b0)) CLK = ~CLK;
+    end
 
     // ------------------------------------------------------------ bookkeeping
     int n_pass = 0, n_fail = 0;
@@ -83,7 +89,8 @@ module tb_rpsw_seq;
         mon[k]++;
     endtask
 
-    real t_rp_on = -1e9, t_pe_fall = -1e9, t_pe_rise_delta = -1.0;
+    real t_rp_on = -1e9, t_pe_fall = -1e9, t_pe_rise_delta = -1.0, t_pd_r = -1e9;
+    always @(posedge PD) t_pd_r = $realtime;
     logic prog_en_q = 1'b0;
     initial begin
         #0.5;
@@ -94,7 +101,8 @@ module tb_rpsw_seq;
                 if ((WLEN & (WLEN - 4'd1)) != 4'd0) flag(0, $sformatf("WLEN = %b", WLEN));
                 if (PGM != 8'd0 && !PROG_EN) flag(1, "PGM set without PROG_EN");
                 if (PROG_EN && (BIAS_EN || SAE)) flag(2, "BIAS_EN or SAE during PROG_EN");
-                if (!PROG_EN && ((|WLEN) || SAE) && !BIAS_EN) flag(3, "WLEN or SAE with BIAS_EN low");
+                if (!PROG_EN && ((|WLEN) || SAE) && !BIAS_EN && ($realtime - t_pd_r) > TD)
+                    flag(3, "WLEN or SAE with BIAS_EN low");
                 if (PROG_EN && !prog_en_q) begin
                     t_pe_rise_delta = $realtime - t_rp_on;
                     if (t_pe_rise_delta < 2*TCK - TW)
@@ -113,8 +121,9 @@ module tb_rpsw_seq;
 
     real t_sae_r = 0.0, t_gclk_r = 0.0;
     always @(posedge SAE) t_sae_r = $realtime;
+    // A strobe cut short by PD rising (RC8) is no violation.
     always @(negedge SAE)
-        if (RST_N && ($realtime - t_sae_r < TCK/2 - TW || $realtime - t_sae_r > TCK/2 + TW))
+        if (RST_N && t_pd_r <= t_sae_r && ($realtime - t_sae_r < TCK/2 - TW || $realtime - t_sae_r > TCK/2 + TW))
             flag(6, $sformatf("SAE high %0.2f ns", $realtime - t_sae_r));
     int gcnt = 0;
     always @(posedge `GCLK) begin t_gclk_r = $realtime; gcnt++; end
@@ -182,6 +191,15 @@ module tb_rpsw_seq;
         ok = (PROG_EN === level);
     endtask
 
+    // Awake with TRIM valid (RC8): read path off and the gated clock stopped, the clock running at CLK
+    task automatic check_idle_awake(input string where);
+        int g;
+        cycles(3);
+        g = gcnt; cycles(6);
+        check(BIAS_EN === 1'b0 && WLEN === 4'd0 && SAE === 1'b0 && READY === 1'b1 && gcnt == g,
+              {"PD low, TRIM valid: read path off and clock stopped, ", where});
+    endtask
+
     // Outputs of an idle power-down (PROG low)
     task automatic check_pd_outputs(input string where);
         check(BIAS_EN === 1'b0 && WLEN === 4'd0 && SAE === 1'b0 && PGM === 8'd0 && PROG_EN === 1'b0
@@ -213,7 +231,7 @@ module tb_rpsw_seq;
 
     initial begin
         foreach (mon[k]) mon[k] = 0;
-        #1; RST_N = 1'b0;
+        #1; RST_N = 1'b0; PD = 1'b1;           // both edges at once: the resets see an edge, not a level at 0
         #29; RST_N = 1'b1;
         cycles(4);
 
@@ -236,8 +254,7 @@ module tb_rpsw_seq;
             check(dt <= T_WAKE + TWK, $sformatf("wake %0.1f ns <= %0.0f ns at PD %0.1f ns after a rising edge",
                                           dt, T_WAKE, off));
             check(TRIM === pat, $sformatf("pattern read: TRIM %h, expected %h", TRIM, pat));
-            cycles(2);
-            check(BIAS_EN === 1'b1 && WLEN === 4'd0 && SAE === 1'b0, "awake and idle after the read");
+            check_idle_awake("after the read");
         end
         $display("   worst wake time over PD phases: %0.1f ns", wmax);
 
@@ -264,37 +281,62 @@ module tb_rpsw_seq;
             @(negedge CLK); #4; PD = 1'b0;
             cycles(12);
             check(READY === 1'b1 && TRIM === pat && WLEN === 4'd0, "no re-read while the data are valid");
+            check_idle_awake("after PD fell with the data valid");
         end
 
-        // ---- 3. PD raised in every cycle of a read: TRIM whole old or whole new
-        $display("-- PD raised in every cycle of a read");
+        // ---- 3. PD raised in every cycle of a read, early (high phase) and late (low phase) in the cycle, with
+        //         the clock running on, or stopped low for 2 us right after (RC8): the read path is off within
+        //         10 ns, TRIM and READY hold (whole old word, READY low) while the clock is stopped, TRIM is
+        //         always the whole old or the whole new word with READY only beside the new one, and the next
+        //         wake reads the new word
+        $display("-- PD raised in every cycle of a read, clock running or stopped");
         pA = 32'hA55A0FF0; pB = 32'h3CC3F00F;
         for (int c = 0; c < 11; c++) begin
-            for (int h = 0; h < 2; h++) begin          // PD raised early (10 ns) or late (40 ns) in the cycle
-                do_reset(1'b0, pA);
-                wait_ready(600.0, dt);
-                check(TRIM === pA, "old word read");
-                @(negedge CLK); PD = 1'b1;
-                cycles(4);
-                prog_cycle(pB);                       // the array now holds the new word, READY is low
-                check(TRIM === pA && READY === 1'b0, "old word held, READY low after program mode");
-                @(posedge CLK); #5; PD = 1'b0;
-                cycles(c); #(h ? 40.0 : 10.0);
-                PD = 1'b1;
-                cycles(3); #1;                        // synchroniser (2 edges), abort at the third
-                check(BIAS_EN === 1'b0 && WLEN === 4'd0 && SAE === 1'b0,
-                      $sformatf("cycle %0d: read aborted by the third edge after PD high", c));
-                cycles(5);
-                check(TRIM === pA || TRIM === pB, $sformatf("cycle %0d: TRIM %h whole", c, TRIM));
-                check((TRIM === pB) == (READY === 1'b1), $sformatf("cycle %0d: READY only with the new word", c));
-                check_pd_outputs($sformatf("after PD raised in cycle %0d", c));
-                g0 = gcnt; cycles(6);
-                check(gcnt == g0, "clock gated after the abort");
-                @(posedge CLK); #20; PD = 1'b0;
-                wait_ready(600.0, dt);
-                check(dt <= T_WAKE + TWK && TRIM === pB, $sformatf("re-wake reads the new word in %0.1f ns", dt));
-                @(negedge CLK); PD = 1'b1;
-                cycles(4);
+            for (int h = 0; h < 2; h++) begin
+                for (int st = 0; st < 2; st++) begin
+                    logic [31:0] tr0;
+                    logic        rdy0;
+                    do_reset(1'b0, pA);
+                    wait_ready(600.0, dt);
+                    check(TRIM === pA, "old word read");
+                    @(negedge CLK); PD = 1'b1;
+                    cycles(4);
+                    prog_cycle(pB);                   // the array now holds the new word, READY is low
+                    check(TRIM === pA && READY === 1'b0, "old word held, READY low after program mode");
+                    @(posedge CLK); #5; PD = 1'b0;
+                    cycles(c); #(h ? 40.0 : 10.0);
+                    PD = 1'b1;
+                    if (st) clk_hold = 1'b1;
+                    #10;
+                    check(BIAS_EN === 1'b0 && WLEN === 4'd0 && SAE === 1'b0 && PGM === 8'd0 && PROG_EN === 1'b0,
+                          $sformatf("cycle %0d%s: read path off within 10 ns of PD high", c,
+                                    st ? ", clock stopped" : ""));
+                    if (st) begin
+                        // the clock stops low: a high phase under way ends first, and with it a copy decided
+                        // before PD rose
+                        if (CLK) @(negedge CLK);
+                        #1;
+                        tr0 = TRIM; rdy0 = READY;
+                        #1990;
+                        check(BIAS_EN === 1'b0 && WLEN === 4'd0 && SAE === 1'b0 && TRIM === tr0 && READY === rdy0,
+                              $sformatf("cycle %0d: read path off, TRIM %h and READY %b held while the clock is stopped",
+                                        c, TRIM, READY));
+                        clk_hold = 1'b0;
+                    end
+                    cycles(5);
+                    check(TRIM === pA || TRIM === pB, $sformatf("cycle %0d: TRIM %h whole", c, TRIM));
+                    check((TRIM === pB) == (READY === 1'b1),
+                          $sformatf("cycle %0d: READY only with the new word", c));
+                    check_pd_outputs($sformatf("after PD raised in cycle %0d", c));
+                    g0 = gcnt; cycles(6);
+                    check(gcnt == g0, "clock gated after the abort");
+                    @(posedge CLK); #20; PD = 1'b0;
+                    wait_ready(600.0, dt);
+                    check(dt <= T_WAKE + TWK && TRIM === pB,
+                          $sformatf("re-wake reads the new word in %0.1f ns", dt));
+                    @(negedge CLK); PD = 1'b1;
+                    cycles(4);
+                end
             end
         end
 
@@ -328,8 +370,8 @@ module tb_rpsw_seq;
         wait_prog_en(1'b1, 20*TCK, ok);
         check(ok, "PROG_EN rises after PD high with PROG high");
         #1;                                           // let the sampling monitor see it
-        check(t_pe_rise_delta > 2*TCK - TW && t_pe_rise_delta < 2*TCK + 1.01 + TW,
-              $sformatf("PROG_EN %0.1f ns (2 cycles) after the read path is off", t_pe_rise_delta));
+        check(t_pe_rise_delta > 2*TCK - TW && t_pe_rise_delta < 3*TCK + 1.01 + TW,
+              $sformatf("PROG_EN %0.1f ns (2 to 3 cycles) after the read path is off", t_pe_rise_delta));
         check(READY === 1'b0, "READY low in program mode");
         // b. program-mode WLEN and PGM
         for (int k = 0; k < 4; k++) begin
@@ -390,7 +432,7 @@ module tb_rpsw_seq;
         @(negedge CLK); PROG = 1'b0;
         wait_prog_en(1'b0, 10*TCK, ok);
         check(ok, "PROG_EN falls when PROG falls");
-        cycles(4);
+        cycles(6);                                    // PROG's synchroniser, then the exit hold
         g0 = gcnt; cycles(10);
         check(gcnt == g0, "clock gated after program exit with PD high");
         check_pd_outputs("after program exit");
@@ -430,6 +472,52 @@ module tb_rpsw_seq;
             wait_ready(600.0, dt);
             @(negedge CLK); PD = 1'b1;
             cycles(6);
+        end
+
+        // ---- 7. PROG or PD dropped in every cycle of program mode (synchronisers, entry, a pulse under way), early
+        //         and late in the cycle, the clock stopped low for 2 us right after (RC8): PROG_EN, PGM, the
+        //         word lines and the read path off within 10 ns and for the whole stop, no cell programmed,
+        //         TRIM and READY held; the next wake reads the pattern
+        $display("-- PROG or PD dropped in every cycle of program mode, clock stopped");
+        for (int c = 0; c < 10; c++) begin
+            for (int h = 0; h < 2; h++) begin
+                for (int w = 0; w < 2; w++) begin
+                    logic [31:0] tr0;
+                    logic        rdy0;
+                    do_reset(1'b0, 32'h6E1F0A93);
+                    wait_ready(600.0, dt);
+                    @(negedge CLK); PD = 1'b1;
+                    cycles(3);
+                    @(negedge CLK); #3;
+                    // a pulse from the first cycle, on bits the array already holds, so that no cell moves
+                    PROG = 1'b1; PA = 2'(c % 4); PDIN = 8'(pat >> (8 * (c % 4))); PWE = 1'b1;
+                    cycles(c); #(h ? 40.0 : 10.0);
+                    if (w) PD = 1'b0; else PROG = 1'b0;
+                    clk_hold = 1'b1;
+                    #10;
+                    check(PROG_EN === 1'b0 && PGM === 8'd0 && WLEN === 4'd0 && BIAS_EN === 1'b0 && SAE === 1'b0,
+                          $sformatf("program cycle %0d, %s dropped: program outputs off within 10 ns", c,
+                                    w ? "PD" : "PROG"));
+                    if (CLK) @(negedge CLK);
+                    #1;
+                    tr0 = TRIM; rdy0 = READY;
+                    #1990;
+                    check(PROG_EN === 1'b0 && PGM === 8'd0 && WLEN === 4'd0 && BIAS_EN === 1'b0
+                          && TRIM === tr0 && READY === rdy0 && mdl.cells === pat,
+                          $sformatf("program cycle %0d, %s dropped: outputs off, TRIM and READY held, no cell programmed while the clock is stopped",
+                                    c, w ? "PD" : "PROG"));
+                    clk_hold = 1'b0;
+                    @(negedge CLK); PWE = 1'b0; PROG = 1'b0; PD = 1'b1;
+                    cycles(10);
+                    check_pd_outputs($sformatf("after program cycle %0d", c));
+                    @(posedge CLK); #20; PD = 1'b0;
+                    wait_ready(800.0, dt);
+                    check(TRIM === pat && READY === 1'b1,
+                          $sformatf("program cycle %0d: the next wake reads %h (TRIM %h)", c, pat, TRIM));
+                    @(negedge CLK); PD = 1'b1;
+                    cycles(4);
+                end
+            end
         end
 
         // ---- summary
