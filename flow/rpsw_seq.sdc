@@ -13,10 +13,12 @@ set_clock_uncertainty -hold 0.05 [get_clocks clk]
 # Every input is driven by a core-domain cell of ordinary strength; the clock too.
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 
-# Loads: an output drives one level-shifter input or one trim consumer of the chip, with its wire (20 fF); SAE
-# drives the eight sense latches' clock inputs along the column (50 fF).
+# Loads: an output drives one level-shifter input or one trim consumer of the chip, with its wire (20 fF). SAE
+# drives the eight sense latches' SAE inputs along the column: 67.9 fF, the most of the five corners (ff; 58.7 fF
+# at ss) by the record bench chk_sae_load (run SL1), and 20 fF of wire (150 um of met1 across the read path at the
+# kit's 25.78 aF/um2 and 40.57 aF/um a side to substrate, and one neighbour at minimum spacing, 44 aF/um).
 set_load 0.020 [all_outputs]
-set_load 0.050 [get_ports SAE]
+set_load 0.088 [get_ports SAE]
 
 # Synchronous program inputs (PA, PDIN, PWE): launched by the chip's core logic on the same CLK edge that samples
 # them. They settle at most 20 ns after the edge (two fifths of the period), and may change right at the edge (a
