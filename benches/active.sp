@@ -15,7 +15,6 @@ vrst rst_n 0 pwl(0 0 20n 0 20.2n {vcc})
 vpd pd 0 pwl(0 {vcc} 203n {vcc} 203.2n 0)
 vvpps vpp_src 0 {vdd}
 
-.options klu
 .tran 0.2n 800n 0 1n
 .save i(vvdd) i(vvcc) i(vvpp) v(fp) v(ready) v(vcc_half) i(v.xdut.vseq)
 

@@ -1,36 +1,48 @@
 pd: settled power-down current of all supplies, VPP held at VDD, clock running
-* From a reset with PD high the macro sits in power-down while the 20 MHz clock runs. Each supply's mean current
-* is taken over the last microsecond of a 6 us run, and the total is the sum of their magnitudes (DR14).
-* The sequencer is its routed gate-level netlist on the kit's cell SPICE at the bench's corner, clock gated by
-* its own clock gate (DR11): its VCC current is in the figures and is printed apart as i_seq_ua.
+* From a reset with PD high the macro settles in power-down for tset (5 us) with the clock held low (in power-down
+* the sequencer's own clock is gated, so only the clock's input buffer and the clock gate's clock pin ever see
+* CLK), then the 20 MHz clock runs. Each supply's mean current is taken over the 20 whole clock periods from
+* tset + 50 ns to tset + 1050 ns, and the total is the sum of their magnitudes (DR14). The record of DR14's check
+* runs it with tset = 1 ms and a largest step tmax of 1 us (runs/pd_settle.txt). The sequencer is its routed
+* gate-level netlist on the kit's cell SPICE at the bench's corner, clock gated by its own clock gate (DR11): its
+* VCC current is in the figures and is printed apart as i_seq_ua.
 .param P0=240 P1=15 P2=90 P3=165
 .param T0=240 T1=15 T2=90 T3=165
 .param ILO=1u
+.param tset=5u tmax=20n
 .include $ROOT/build/flow/rpsw_seq_gl.spice
 .include $ROOT/benches/macro.inc
 .include $ROOT/benches/noprog.inc
 
-vclk clk 0 pulse(0 {vcc} 0 0.2n 0.2n 24.8n 50n)
+vclk clk 0 pulse(0 {vcc} {tset} 0.2n 0.2n 24.8n 50n)
+* tset for the .control lines
+vtset ntset 0 {tset}
 vrst rst_n 0 pwl(0 0 20n 0 20.2n {vcc})
 vpd pd 0 {vcc}
 vvpps vpp_src 0 {vdd}
 
-.options klu
-.tran 1n 6000n 0 20n
-.save i(vvdd) i(vvcc) i(vvpp) v(fp) i(v.xdut.vseq)
+* Gear integration: the mean over the window holds the clock edges' charge, which the trapezoidal rule with
+* its largest steps between edges undercounts (seqpd at ss: 0.898 uA against 0.991 uA with Gear and 0.992 uA with
+* the trapezoidal rule at a 1 ns largest step; at tt 0.127, 0.140 and 0.137 uA; design run T2).
+.options method=gear
+.tran 1n {tset + 1050n} 0 {tmax}
+.save i(vvdd) i(vvcc) i(vvpp) v(fp) i(v.xdut.vseq) v(ntset)
 
 .control
 run
-meas tran ivdd avg i(vvdd) from=5000n to=6000n
-meas tran ivcc avg i(vvcc) from=5000n to=6000n
-meas tran ivpp avg i(vvpp) from=5000n to=6000n
-meas tran iseq avg i(v.xdut.vseq) from=5000n to=6000n
+let tw0 = v(ntset)[0] + 50e-9
+let tw1 = v(ntset)[0] + 1050e-9
+let tfp = v(ntset)[0] + 1040e-9
+meas tran ivdd avg i(vvdd) from=$&tw0 to=$&tw1
+meas tran ivcc avg i(vvcc) from=$&tw0 to=$&tw1
+meas tran ivpp avg i(vvpp) from=$&tw0 to=$&tw1
+meas tran iseq avg i(v.xdut.vseq) from=$&tw0 to=$&tw1
 let i_vdd_ua = abs(ivdd) * 1e6
 let i_vcc_ua = abs(ivcc) * 1e6
 let i_vpp_ua = abs(ivpp) * 1e6
 let i_total_ua = i_vdd_ua + i_vcc_ua + i_vpp_ua
 let i_seq_ua = abs(iseq) * 1e6
-meas tran fpend find v(fp) at=5990n
+meas tran fpend find v(fp) at=$&tfp
 let fprog = floor(fpend + 0.5)
 echo "i_vdd_ua = $&i_vdd_ua"
 echo "i_vcc_ua = $&i_vcc_ua"
