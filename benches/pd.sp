@@ -1,7 +1,8 @@
 pd: settled power-down current of all supplies, VPP held at VDD, clock running
-* From a reset with PD high the macro settles in power-down for tset (5 us) with the clock held low (in power-down
-* the sequencer's own clock is gated, so only the clock's input buffer and the clock gate's clock pin ever see
-* CLK), then the 20 MHz clock runs. Each supply's mean current is taken over the 20 whole clock periods from
+* A reset with PD high over the clock's first high phase (so that every clock gate of the sequencer starts
+* defined), then the macro settles in power-down until tset (5 us) with the clock held low (in power-down the
+* sequencer's own clock is gated, so only the clock's input buffer and the clock gate's clock pin ever see CLK),
+* and the 20 MHz clock runs again. Each supply's mean current is taken over the 20 whole clock periods from
 * tset + 50 ns to tset + 1050 ns, and the total is the sum of their magnitudes (DR14). The record of DR14's check
 * runs it with tset = 1 ms and a largest step tmax of 1 us (runs/pd_settle.txt). The sequencer is its routed
 * gate-level netlist on the kit's cell SPICE at the bench's corner, clock gated by its own clock gate (DR11): its
@@ -14,10 +15,12 @@ pd: settled power-down current of all supplies, VPP held at VDD, clock running
 .include $ROOT/benches/macro.inc
 .include $ROOT/benches/noprog.inc
 
-vclk clk 0 pulse(0 {vcc} {tset} 0.2n 0.2n 24.8n 50n)
+* the clock: one period from 0, then from tset on (two sources in series)
+vclk1 clk clk2 pulse(0 {vcc} 0 0.2n 0.2n 24.8n 50n 1)
+vclk2 clk2 0 pulse(0 {vcc} {tset} 0.2n 0.2n 24.8n 50n)
 * tset for the .control lines
 vtset ntset 0 {tset}
-vrst rst_n 0 pwl(0 0 20n 0 20.2n {vcc})
+vrst rst_n 0 pwl(0 0 40n 0 40.2n {vcc})
 vpd pd 0 {vcc}
 vvpps vpp_src 0 {vdd}
 

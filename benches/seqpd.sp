@@ -1,11 +1,11 @@
 seqpd: the sequencer's own current in power-down, clock running (DR11)
 * The routed sequencer alone (its gate-level netlist on the kit's cell SPICE at the bench's corner) on VCC through
 * a zero-volt ammeter, every input through the kit's buffer on a supply of its own at VCC's level (RC12), every
-* output loaded as in the sequencer's constraints (20 fF; SAE 88 fF, flow/rpsw_seq.sdc). A reset with PD high at
-* the start, the clock held low for 1 us while the leakage settles, then power-down with the 20 MHz clock running:
-* the clock gate must hold every register still. The sequencer's mean VCC current over the 20 whole clock periods
-* from 1.05 to 2.05 us is i_seq_ua; its budget in the architecture's power-down sum is 3.6 uA. Q is held low (the
-* sense latches hold their last bits in power-down).
+* output loaded as in the sequencer's constraints (20 fF; SAE 88 fF, flow/rpsw_seq.sdc). A reset with PD high over
+* the clock's first high phase (every clock gate starts defined), the clock held low to 1 us while the leakage
+* settles, then power-down with the 20 MHz clock running: the clock gate must hold every register still. The
+* sequencer's mean VCC current over the 20 whole clock periods from 1.05 to 2.05 us is i_seq_ua; its budget in the
+* architecture's power-down sum is 3.6 uA. Q is held low (the sense latches hold their last bits in power-down).
 .include $ROOT/build/flow/rpsw_seq_gl.spice
 
 vvcc vcc 0 {vcc}
@@ -13,8 +13,10 @@ vvccd vccd 0 {vcc}
 vss vss 0 0
 vseq vcc vcc_seq 0
 
-vclk clk 0 pulse(0 {vcc} 1000n 0.2n 0.2n 24.8n 50n)
-vrst rst_n 0 pwl(0 0 20n 0 20.2n {vcc})
+* the clock: one period from 0, then from 1 us on (two sources in series)
+vclk1 clk clk2 pulse(0 {vcc} 0 0.2n 0.2n 24.8n 50n 1)
+vclk2 clk2 0 pulse(0 {vcc} 1000n 0.2n 0.2n 24.8n 50n)
+vrst rst_n 0 pwl(0 0 40n 0 40.2n {vcc})
 vpd pd 0 {vcc}
 vlo lo 0 0
 
