@@ -2,8 +2,8 @@ pd: settled power-down current of all supplies, VPP held at VDD, clock running
 * A reset with PD high over the clock's first high phase (so that every clock gate of the sequencer starts
 * defined), then the macro settles in power-down until tset (5 us) with the clock held low (in power-down the
 * sequencer's own clock is gated, so only the clock's input buffer and the clock gate's clock pin ever see CLK),
-* and the 20 MHz clock runs again. Each supply's mean current is taken over the 20 whole clock periods from
-* tset + 50 ns to tset + 1050 ns, and the total is the sum of their magnitudes (DR14). The record of DR14's check
+* and the 20 MHz clock runs again. Each supply's mean current is taken over the 10 whole clock periods from
+* tset + 50 ns to tset + 550 ns, and the total is the sum of their magnitudes (DR14). The record of DR14's check
 * runs it with tset = 1 ms and a largest step tmax of 1 us (runs/pd_settle.txt). The sequencer is its routed
 * gate-level netlist on the kit's cell SPICE at the bench's corner, clock gated by its own clock gate (DR11): its
 * VCC current is in the figures and is printed apart as i_seq_ua.
@@ -28,14 +28,14 @@ vvpps vpp_src 0 {vdd}
 * its largest steps between edges undercounts (seqpd at ss: 0.898 uA against 0.991 uA with Gear and 0.992 uA with
 * the trapezoidal rule at a 1 ns largest step; at tt 0.127, 0.140 and 0.137 uA; design run T2).
 .options method=gear
-.tran 1n {tset + 1050n} 0 {tmax}
+.tran 1n {tset + 550n} 0 {tmax}
 .save i(vvdd) i(vvcc) i(vvpp) v(fp) i(v.xdut.vseq) v(ntset)
 
 .control
 run
 let tw0 = v(ntset)[0] + 50e-9
-let tw1 = v(ntset)[0] + 1050e-9
-let tfp = v(ntset)[0] + 1040e-9
+let tw1 = v(ntset)[0] + 550e-9
+let tfp = v(ntset)[0] + 540e-9
 meas tran ivdd avg i(vvdd) from=$&tw0 to=$&tw1
 meas tran ivcc avg i(vvcc) from=$&tw0 to=$&tw1
 meas tran ivpp avg i(vvpp) from=$&tw0 to=$&tw1

@@ -4,7 +4,7 @@ seqpd: the sequencer's own current in power-down, clock running (DR11)
 * output loaded as in the sequencer's constraints (20 fF; SAE 88 fF, flow/rpsw_seq.sdc). A reset with PD high over
 * the clock's first high phase (every clock gate starts defined), the clock held low to 1 us while the leakage
 * settles, then power-down with the 20 MHz clock running: the clock gate must hold every register still. The
-* sequencer's mean VCC current over the 20 whole clock periods from 1.05 to 2.05 us is i_seq_ua; its budget in the
+* sequencer's mean VCC current over the 10 whole clock periods from 1.05 to 1.55 us is i_seq_ua; its budget in the
 * architecture's power-down sum is 3.6 uA. Q is held low (the sense latches hold their last bits in power-down).
 .include $ROOT/build/flow/rpsw_seq_gl.spice
 
@@ -87,12 +87,12 @@ ct31 trim31 0 20f
 * its largest steps between edges undercounts (seqpd at ss: 0.898 uA against 0.991 uA with Gear and 0.992 uA with
 * the trapezoidal rule at a 1 ns largest step; at tt 0.127, 0.140 and 0.137 uA; design run T2).
 .options method=gear
-.tran 1n 2050n 0 20n
+.tran 1n 1550n 0 20n
 .save i(vseq)
 
 .control
 run
-meas tran iseq avg i(vseq) from=1050n to=2050n
+meas tran iseq avg i(vseq) from=1050n to=1550n
 let i_seq_ua = abs(iseq) * 1e6
 echo "i_seq_ua = $&i_seq_ua"
 .endc

@@ -42,7 +42,7 @@ model (benches/otp_array.spice): each cell conducts 10 uA programmed or 1 uA bla
 | layout/ | padsw_core drawn in one Magic Tcl script (padsw_core.tcl, make layout), and png.py, which draws docs/padsw_core_layout.png |
 | netlist/ | hand-written SPICE above the leaves: padsw_core, padswitch, readcol, readpath, runpadswitch, and the sequencer's co-simulation view (d_cosim with Icarus) |
 | rtl/ | the sequencer rpsw_seq and its clock gate, synthesisable SystemVerilog |
-| benches/ | plain ngspice decks, one for each row of the specification, the power-sequencing record bench (seq), and the OTP array bench model |
+| benches/ | plain ngspice decks, one for each row of the specification and of the project's own rows (idle, seqpd among them), the record benches (seq, chk_*), the OTP array bench model, and the harness of the whole macro (macro.inc: every core-domain input through the kit's buf_2) |
 | records/ | the configuration of the records that CI does not run (make seq) and the ESD sweep's deck writer (make esd-sweep) |
 | runs/ | the committed records: mismatch.txt, seq.txt, esd_sweep.txt, each naming its command, date and commit |
 | tests/faults/ | the planted faults, patches that the sign-off applies to a copy |
@@ -64,8 +64,8 @@ model (benches/otp_array.spice): each cell conducts 10 uA programmed or 1 uA bla
   (`.ci/run`) builds everything from source, runs it and prints signoff/pending.
 - `make corners`, `make mismatch` (30 seeds of the read column at ss and ff, recorded in runs/).
 - `make flow` (part of `make build`): the sequencer through the stock OpenROAD flow on sky130hd, into build/flow/,
-  with its routed netlist as SPICE (build/flow/rpsw_seq_gl.spice), which `pd`, `active` and `seq` run on the kit's
-  cells; `make flow-png` redraws docs/rpsw_seq_layout.png. See docs/flow.md.
+  with its routed netlist as SPICE (build/flow/rpsw_seq_gl.spice), which `pd`, `active`, `idle`, `seqpd` and `seq`
+  run on the kit's cells; `make flow-png` redraws docs/rpsw_seq_layout.png. See docs/flow.md.
 - `make logic`: the sequencer's bench around the model and its reset test on the RTL and the routed netlist, then
   the flow's figures.
 - `make layout` draws the pad-switch core (layout/padsw_core.tcl, Magic) into build/layout/padsw_core.gds;
@@ -77,6 +77,8 @@ model (benches/otp_array.spice): each cell conducts 10 uA programmed or 1 uA bla
   tt), the program drop of the drawn core against load current at tt, ss, ff, sf and fs. The benches wake, io, esd
   and core_drop write the data (wrdata) into their run folders; each PNG names its run folder, the run (MACRO_LABEL,
   CORE_LABEL), the tree it was drawn on and the run's date.
+- `make pd-settle`: DR14's check of the power-down bench's settling, pd at ff after 5 us and after 1 ms, recorded in
+  runs/pd_settle.txt.
 - `make seq` (power sequencing: six supply orders up and down, 1 us and 1 ms ramps, ss and ff) and `make esd-sweep`
   (0.5 to 2 kV, crossed resistor and capacitor corners, -40 and 125 C): records in runs/, outside CI.
 
@@ -102,71 +104,47 @@ schematics.
 
 ## Results
 
-The datasheet (docs/datasheet.md) gives every mode's figures with their marks and runs. The macro's figures below
-are from the sign-off run **S6** (`signoff run signoff/runpadswitch.toml`, 2026-12-23 06:59 to 07:37 UTC, on
-5068756) with the pad-switch core **extracted** and every other block on its schematic (the sign-off prints such
-rows as "on the schematic", since not every block is drawn), the power-down and active currents from the design
-runs **G0** (`signoff sim ... pd --corner ff` and `active --corner tt` one at a time, on the tree that became 5068756
-with an earlier routed netlist; every later run of these two benches ran out of time, see "What is open"), the
-thin-oxide span from
-**W7** (`signoff sim ... wake` on f9ddd61's tree), the ESD rows from **C1** (CI's sign-off on a fresh clone of
-2650c43, after the clamp detector's first stage was ratioed in 7b3f1bc; the schematic column's ESD figures predate
-that change). S6 itself ended SIGNOFF FAIL: `pd` and `active` ran past their
-30 minutes and the planted model fault stopped the model bench at fs; both are mended in f9ddd61, and CI's run of
-the final tree is the check of that (see the closing note of the issue). The schematic column is run **S4**
-(a1bd993). "Worst" is the worst of the five corners tt, ss, ff, sf, fs.
+The figures below are from the sign-off run **S8** (`signoff run signoff/runpadswitch.toml`, 2026-12-24 00:59 to
+01:28 UTC, on 9fb2084): SIGNOFF OPEN, 44 of 45 rows met, every planted fault caught, 29.0 minutes on 8 cores. The
+pad-switch core is extracted from its drawn layout and every other block is on its schematic (the sign-off prints
+such rows as "on the schematic", since not every block is drawn); `pd`, `active`, `idle` and `seqpd` hold the
+sequencer as its routed netlist on the kit's transistors; every core-domain input comes through the kit's buf_2.
+"Worst" is the worst of the five corners tt, ss, ff, sf, fs. The drawn core's own run is **P3** (SIGNOFF PASS).
 
-| row of the specification | limit | extracted core: worst (corner), run | schematic: worst, S4 |
-|---|---|---|---|
-| wake-up to 32 bits latched and correct, 20 MHz | <= 500 ns | 397.4 ns (all corners), S6 | 397.4 ns |
-| bits wrong after wake-up | 0 | 0, S6 | 0 |
-| read column, 30 mismatch seeds at ss: bits wrong | 0 | 0 (smallest trip margin over the five corners 21.2 %, sigma/mean 0.161 at ss, 0.147 at ff), S6 | 0 |
-| program mode, 3.2 mA from the rail: VPP-to-rail drop | <= 250 mV | 132.3 mV (sf), S6 | 141.0 mV (sf) |
-| I/O mode, VPP swept 0 to 5.4 V: rail from VDD | <= 100 mV | 16.0 mV (sf), S6 | 16.6 mV (sf) |
-| ESD 1 kV, VDD floating: pad | <= 9 V | 6.03 V (fs), C1 | 6.23 V (fs) |
-| ESD 1 kV, VDD floating: OTP rail | <= 1.0 V | 0.31 V (ff), C1 | 0.24 V (ff) |
-| VPP ramp 0 to 5.4 V in 10 us, VDD on: clamp current | <= 100 uA | 1.59 uA (sf), S6 | 1.59 uA (sf) |
-| power-down current, VPP = VDD, the sequencer on the kit's cells | <= 10 uA | 1.71 uA (ff), of which the sequencer 0.82 uA; the sign-off runs ran out of time (pending), G0 | 5.55 uA (ff), sequencer not counted |
-| active read current, typical, the sequencer on the kit's cells | <= 400 uA | 266.1 uA (tt), of which the sequencer 24.8 uA, G0 | 241.4 uA, sequencer not counted |
-| stretch: wake-up within 250 ns | <= 250 ns | 397.4 ns: missed, S6 | 397.4 ns: missed |
-| stretch: ESD 2 kV pad / rail | <= 9 V / 1.0 V | 6.90 V (sf) / 0.41 V (ff), C1 | 6.81 V / 0.33 V |
-| model against transistors, bias enable to slowest sense node | <= 15 % | 9.3 % (ss), S6 | - |
-| sequencer bench failures / unknown outputs after reset (RTL and routed) | 0 / 0 | 0 / 0 and 0 / 0, S6 | 0 / 0 (RTL) |
-| sequencer OpenROAD flow: DRC, antennas, derate | 0, 0, >= 5 % | 0, 0, 5 %, S6 | - |
-| sequencer: setup / hold slack, slow and fast, 5 % derate | >= 0 ns | setup 0 ns at both (a latch borrows; 3.40 ns where none does), hold 0.472 ns slow, 0.179 ns fast, S6 | - |
+| row of the specification | limit | worst (corner), S8 |
+|---|---|---|
+| wake-up to 32 bits latched and correct, 20 MHz | <= 500 ns | 422.6 ns (ss) |
+| bits wrong after wake-up | 0 | 0 |
+| read column, 30 mismatch seeds at ss: bits wrong | 0 | 0 (smallest trip margin 21.1 %, sigma/mean 0.161 at ss, 0.148 at ff) |
+| program mode, 3.2 mA from the rail: VPP-to-rail drop | <= 250 mV | 132.3 mV (sf) |
+| I/O mode, VPP swept 0 to 5.4 V: rail from VDD | <= 100 mV | 16.0 mV (sf) |
+| ESD 1 kV, VDD floating: pad / OTP rail | <= 9 V / 1.0 V | 6.03 V (fs) / 0.31 V (ff) |
+| VPP ramp 0 to 5.4 V in 10 us, VDD on: clamp current | <= 100 uA | 1.59 uA (sf) |
+| power-down current, VPP = VDD, clock running | <= 10 uA | 1.650 uA (ff), of which the sequencer 0.765 uA |
+| active read current, typical | <= 400 uA | 263.5 uA (tt), of which the sequencer 27.3 uA |
+| stretch: wake-up within 250 ns | <= 250 ns | 422.6 ns: missed |
+| stretch: ESD 2 kV pad / rail | <= 9 V / 1.0 V | 6.90 V (sf) / 0.41 V (ff) |
+| model against transistors, bias enable to slowest sense node | <= 15 % | 9.3 % (ss) |
+| sequencer bench failures / unknown outputs after reset, RTL and routed | 0 / 0 | 0 / 0 and 0 / 0 |
+| sequencer OpenROAD flow: DRC, antennas, derate | 0, 0, >= 5 % | 0, 0, 5 % |
+| sequencer: setup / hold slack, slow and fast, 5 % derate | >= 0 ns | setup 3.01 and 4.39 ns, hold 0.554 and 0.173 ns |
 
-The project's own rows were met at every corner in S6: a pattern written into a blank array and read back without
-a reset (0 wrong bits, READY cleared by program mode), 3.2 mA drawn while the program drop is measured, the rail
-back at VDD after program mode (at most 0.005 mV off), no cell changed by any bench, 2 ns VPP edges during a read (0
-wrong bits, rail at most 82.8 mV from VDD at sf), an unselected cell in program mode at most 1.80 V from its bit
-line (the program inhibit; limit 2.0 V), every sense amplifier's trip point at least 21.2 % of the cell current
-from the nearer cell level, and 4.5 sigma of that trip point inside the cell levels at ss and ff. Missed: the
-largest voltage across a thin-oxide device, 2.090 V at ff and 2.089 V at sf against 1.98 V (W7; 1.917 V at tt),
-open after three recorded attempts. Planted faults: the program inhibit from the wrong phase and the sequencer's
-valid flag kept through program mode were caught in S6, P2's gate on C1 in P2; the bias enabled from the unshifted
-BIAS_EN fails model_settle at tt (29.0 %) and fs (75.7 %) in a design run, and was caught in CI's run on
-4500ed9. Records: ESD sweep with the extracted core (runs/esd_sweep.txt, **E3**: pad at most 6.95 V, rail at most
-0.40 V), power sequencing (runs/seq.txt, **Q2**, made while the seq bench had stand-in output buffers for the
-sequencer; the bench now holds the routed sequencer in reset, and the 24 cases are not run again yet), mismatch
-(runs/mismatch.txt, **M2**, before the sense latch's change; the sign-off repeats the 30 seeds at ss and ff).
+The project's own rows were met at every corner in S8. Awake with the trims loaded (PD low, TRIM valid, clock
+running), the macro draws 1.678 uA at most (ff), the power-down limit being its bound, and keeps its word. The
+sequencer alone in power-down with its clock running draws at most 0.991 uA (ss) against its 3.6 uA budget. A
+pattern is written into a blank array and read back without a reset. The rail is back at VDD after program mode,
+and no bench changes a cell it did not mean to. 2 ns VPP edges during a read leave every bit right, the rail at
+most 82.7 mV from VDD. An unselected cell in program mode sees at most 1.80 V. Missed: the largest voltage across
+a thin-oxide device, 2.091 V at ff against 1.98 V, open after three recorded attempts. The pd bench's 5 us of
+settling gives the same figure as 1 ms at ff within 0.1 % (PS1). Records outside CI: the ESD sweep
+(runs/esd_sweep.txt, E3), power sequencing (runs/seq.txt, Q2, with stand-in output buffers for the sequencer) and
+mismatch (runs/mismatch.txt, M2, before the sense latch's change), each named in docs/review.md.
 
 ## What is open
 
-CI (`bash .ci/run`) ran on a fresh clone of 2650c43 with an empty HOME (C1, 2026-12-23 15:05 to 16:20 UTC) and
-exited 0: padsw_core SIGNOFF PASS; runpadswitch SIGNOFF OPEN, 37 of 41 rows passed and every planted fault caught,
-the four rows left being on signoff/pending, which lists every item not met, with its figure and run. `pd` (five
-corners) and `active` with the routed
-sequencer on the kit's cells run past their 60 minutes in the sign-off (S6, CI on 4500ed9, C1 on 2650c43); one at
-a time, with an earlier routed netlist, they took 14.5 and 3 minutes (G0). A profile of the active deck (T1,
-docs/failures.md) finds 4.5 minutes of ngspice set-up for the sequencer's 4,082 transistors and, once the read
-starts, 20 to 30 time points a nanosecond at about 0.16 s each; why the step stays that small is not found. They
-stand in signoff/pending (pd_current, pd_false_programs, active_current) with that reason. Out of reach after three
-recorded attempts: wake_thin_oxide (a question to the architecture's owner stands). Not yet closed and not shown out
-of reach, each with its reason there: DR13's 20 % margin under mismatch (`sense_margin_mismatch`), G1's lag on an
-ESD edge (`esd_g1_lag`), word lines while VCC is absent on a 1 us VPP-first ramp (`dr6_wordline_vcc_absent`),
-DR11's planted fault without the clock gate (`dr11_clock_gate_fault`), two slew-limit pins and SAE's load in the
-routed sequencer's constraints (`flow_max_slew`, `flow_sae_load`), the mismatch record to be made again
-(`mismatch_record_stale`), and three findings of the helpers that redrew the leaf schematics, now measured: the
-shifters' contention with KEEP and IN high, the keeper's PK current in program mode, and KEEP_D never asserted at
-ff and sf (`find_*`, run K1). Two other findings were fixed (the clamp's on-time, the bias resistor's width; B1)
-and one shown harmless (the sense latch's hold; H1).
+signoff/pending lists every item not met, with its figure and run; CI prints it. The specification's one open row
+is wake_thin_oxide. The project's own open items: DR13's 20 % margin under mismatch (`sense_margin_mismatch`), G1's
+lag on an ESD edge (`esd_g1_lag`), word lines while VCC is absent on a 1 us VPP-first ramp
+(`dr6_wordline_vcc_absent`), the thin-oxide span in `prog` and `writeread` (`rc10_thin_oxide_prog_writeread`), a
+late disturbance of the reference in two mismatch seeds (`rc11_reference_disturbed`), the mismatch record to be
+made again (`mismatch_record_stale`), and three findings on the keeper and the shifters (`find_*`, run K1).

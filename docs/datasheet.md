@@ -6,31 +6,23 @@ read path loads the 32 bits at wake-up. Limits are the specification's ("runpads
 
 **How each figure is marked.** *extracted*: the whole macro in ngspice with the pad-switch core as its extracted
 layout (capacitance) and every other block on its schematic, the sequencer as RTL through d_cosim, or as its
-routed gate-level netlist on the kit's cells where its current counts (`pd`, `active`, `seq`); *schematic*: the
+routed gate-level netlist on the kit's cells where its current counts (`pd`, `active`, `idle`, `seq`); *schematic*: the
 same with the core on its schematic too; *model*: the real-number SystemVerilog model (model/rpsw_model.sv) with
 the corner's parameters from its block decks; *core*: the drawn core alone, extracted. Every figure names its run:
 
-- **S6**: `signoff run signoff/runpadswitch.toml` on the tree committed as 5068756, 2026-12-23 06:59 UTC onwards
+- **S8**: `signoff run signoff/runpadswitch.toml` on the tree committed as 9fb2084, 2026-12-24 00:59 UTC onwards
   (report in build/signoff/runpadswitch/, not committed). Worst of the five corners tt, ss, ff, sf, fs unless a
   corner is named. The corners: tt (VDD 3.3 V, VCC 1.8 V, 27 C), ss (3.0 V, 1.62 V, -40 C), ff (3.6 V, 1.98 V,
-  125 C), sf (fast NMOS, slow PMOS; 3.0 V, 1.98 V, 125 C), fs (slow NMOS, fast PMOS; 3.6 V, 1.62 V, -40 C).
-- **G0**: `signoff sim signoff/runpadswitch.toml pd --corner ff` and `active --corner tt`, one at a time, 2026-12-23
-  about 06:20 to 06:50 UTC, on the tree that became 5068756 but with the second flow run's routed netlist (before
-  the clock ran in reset; decap cells in): the only runs of `pd` and `active` with the routed sequencer that
-  finished. S6, S6b (the same two benches on f9ddd61's tree, stopped after 33 minutes) and CI ran out of time on
-  them (signoff/pending).
-- **W7**: `signoff sim signoff/runpadswitch.toml wake` at the five corners on f9ddd61's tree (the sense latch's
-  master input gate at L = 0.15; see docs/failures.md), for the thin-oxide span.
-- **P2**: `signoff run signoff/padsw_core.toml`, 2026-12-23 07:38 UTC, on f9ddd61's tree (the drawn core alone).
-- **S4**: the schematic sign-off run, 2026-12-23 01:15 UTC, a1bd993.
-- **C1**: CI's `signoff run signoff/runpadswitch.toml` on a fresh clone of 2650c43 (the clamp's first stage ratioed and
-  R1 of the bias at a characterised width, 7b3f1bc), 2026-12-23 15:05 to 16:20 UTC, SIGNOFF OPEN (37 of 41 rows met; pd and active past their time): the ESD rows. The wake-up time and the thin-oxide
-  span read the same as in W7 at every corner (397.44 ns; 2.090 V at ff). Other rows are quoted from S6, before that
-  change; B1 found the bias change moves the reference current and the sense margins by under 0.3 % and 0.2 points.
-- **B1**: the clamp's on-time and VPP rise without VDD (`esd_ontime`, `ramp_novdd`, record benches) on 7b3f1bc's
-  tree, named in docs/review.md.
-- **E3**, **Q2**, **FL1**: the ESD and power-sequencing records and the flow run, named in docs/review.md and
-  docs/flow.md.
+  125 C), sf (fast NMOS, slow PMOS; 3.0 V, 1.98 V, 125 C), fs (slow NMOS, fast PMOS; 3.6 V, 1.62 V, -40 C). Every
+  core-domain input of the macro comes through the kit's buf_2 (RC12); `pd`, `active`, `idle` and `seqpd` hold the
+  routed sequencer on the kit's cells.
+- **P3**: `signoff run signoff/padsw_core.toml`, 2026-12-24 00:28 UTC, on the tree committed as 2ff0e83 (the drawn
+  core alone, SIGNOFF PASS; the core is unchanged since P2, 2026-12-23 on f9ddd61).
+- **FL2**, **SL1**, **H2**: the sequencer's flow run, the SAE load and the sense latch's hold against the routed
+  skew, named in docs/flow.md and docs/review.md.
+- **PS1**: `make pd-settle` (DR14's check of pd's settling), recorded in runs/pd_settle.txt.
+- **B1**, **E3**, **Q2**: the clamp's on-time and VPP rise without VDD (`esd_ontime`, `ramp_novdd`), the ESD sweep
+  and the power-sequencing records, named in docs/review.md.
 
 ## Pinout and supplies
 
@@ -44,65 +36,79 @@ the corner's parameters from its block decks; *core*: the drawn core alone, extr
 | WL[3:0] | H (max of VPP, VDD) | output | word lines, one-hot, one byte each |
 | BL[7:0] | VDD | inout | bit lines: sensed in a read, pulled low to program, held at VDD when not selected in program mode |
 | CLK | VCC | input | 20 MHz clock of the sequencer |
-| RST_N | VCC | input | asynchronous reset, low; the clock must run while it is low |
-| PD | VCC | input | power-down, high; a read starts whenever PD is low and the data are not valid |
-| PROG | VCC | input | program-mode request (with PD high) |
+| RST_N | VCC | input | asynchronous reset, low; let the clock run one period while it is low (see "Sequencer") |
+| PD | VCC | input | power-down, high, at once and without the clock; a read starts whenever PD is low and the data are not valid |
+| PROG | VCC | input | program-mode request (with PD high); its fall ends program mode at once |
 | PA[1:0], PDIN[7:0], PWE | VCC | input | byte, bits and pulse to program; sampled on CLK rising |
 | TRIM[31:0] | VCC | output | the trim word, bit 8k+i = cell (WLk, BLi); held through power-down |
-| READY | VCC | output | TRIM valid; cleared as program mode begins |
+| READY | VCC | output | TRIM valid; cleared half a cycle before PROG_EN rises |
 
 ## Read mode (PD low)
 
 | figure | limit | value | mark, run |
 |---|---|---|---|
-| wake-up, PD falling to READY with 32 bits latched and correct, 20 MHz, worst PD phase, VPP 0 and 5.4 V | <= 500 ns | 397.4 ns at every corner | extracted, S6 |
-| bits wrong after wake-up | 0 | 0 | extracted, S6 |
-| read column, 30 mismatch seeds at ss: bits wrong | 0 | 0 | schematic (the column holds no part of the core), S6 |
-| largest voltage across a thin-oxide device, four wakes | <= 1.98 V | 2.090 V (ff), 2.089 V (sf): missed, open after three attempts; 1.917 V (tt), 1.829 V (ss), 1.777 V (fs) | extracted, W7 |
-| stretch: wake-up | <= 250 ns | 397.4 ns: missed (BIAS_WAIT and one byte a cycle set it; see "Wake-up timing") | extracted, S6 |
-| OTP rail in read, 200 uA load | | VDD less 8 mV (3.292 V at tt) | model, S6 (model bench) |
-| 2 ns VPP edges during a read: rail from VDD | <= 100 mV (project row) | 82.8 mV (sf) | extracted, S6 |
-| 2 ns VPP edges during a read: bits wrong | 0 | 0 | extracted, S6 |
-| smallest sense margin at a strobe (share of the 10 uA cell) | >= 20 % (DR13) | 21.0 % (ss) | extracted, S6 |
-| sense amplifiers' trip margin / sigma over mean, 30 seeds | >= 20 % / <= 1/4.5 | 21.2 % (ss) / 0.161 (ss), 0.147 (ff) | schematic, S6 |
-| bias enable to slowest sense node resolved: model against transistors | <= 15 % | 9.3 % (ss); 0.7 to 5.9 % elsewhere | model, S6 |
+| wake-up, PD falling to READY with 32 bits latched and correct, 20 MHz, worst PD phase, VPP 0 and 5.4 V | <= 500 ns | 422.6 ns (ss); 422.5 ns at ff | extracted, S8 |
+| bits wrong after wake-up | 0 | 0 | extracted, S8 |
+| read column, 30 mismatch seeds at ss: bits wrong | 0 | 0 | schematic (the column holds no part of the core), S8 |
+| largest voltage across a thin-oxide device, four wakes | <= 1.98 V | 2.091 V (ff), 2.088 V (sf): missed, open after three attempts; 1.915 V (tt), 1.829 V (ss), 1.778 V (fs) | extracted, S8 |
+| stretch: wake-up | <= 250 ns | 422.6 ns: missed (BIAS_WAIT, one byte a cycle and the copy set it; see "Sequencer") | extracted, S8 |
+| OTP rail in read, 200 uA load | | VDD less 8 mV (3.292 V at tt) | model, S8 (model bench) |
+| 2 ns VPP edges during a read: rail from VDD | <= 100 mV (project row) | 82.7 mV (sf) | extracted, S8 |
+| 2 ns VPP edges during a read: bits wrong | 0 | 0 | extracted, S8 |
+| smallest sense margin at a strobe (share of the 10 uA cell) | >= 20 % (DR13) | 21.0 % (ss) | extracted, S8 |
+| sense amplifiers' trip margin / sigma over mean, 30 seeds | >= 20 % / <= 1/4.5 | 21.1 % (ss) / 0.161 (ss), 0.148 (ff) | schematic, S8 |
+| bias enable to slowest sense node resolved: model against transistors | <= 15 % | 9.3 % (ss); 0.7 to 5.9 % elsewhere | model, S8 |
+
+## Awake and idle (PD low, TRIM valid, VPP at VDD, clock running)
+
+Once READY is high the bias, the sense amplifiers, the word lines and the sequencer's registers are off (RC8):
+
+| figure | limit | value | mark, run |
+|---|---|---|---|
+| current of all supplies, sum of magnitudes | <= 10 uA (project row: the power-down limit) | 1.678 uA (ff); 0.381 uA (tt), 1.189 uA (ss), 1.499 uA (sf), 0.560 uA (fs) | extracted, sequencer routed on the kit's cells, S8 |
+| of it, the sequencer from VCC | | 0.764 uA (ff), 0.989 uA (ss), 0.139 uA (tt) | same |
+| TRIM and READY at the end of the idle window: bits wrong / cells changed | 0 / 0 | 0 / 0 | same |
 
 ## Power-down (PD high, VPP held at VDD, clock running)
 
 | figure | limit | value | mark, run |
 |---|---|---|---|
-| current of all supplies, sum of magnitudes | <= 10 uA | 1.71 uA at ff (design run G0; not measured in S6, S6b or CI: see signoff/pending) | extracted, sequencer routed on the kit's cells, G0 |
-| of it, the sequencer from VCC (clock gated) | (3.6 uA budget) | 0.82 uA at ff (G0) | same |
-| OTP rail | | VDD less the pull-up's drop at the load (model: 3.292 V at tt, 200 uA); TRIM and READY hold | model, S6 |
-| cells changed | 0 | 0 | extracted, S6 |
+| current of all supplies, sum of magnitudes | <= 10 uA | 1.650 uA (ff); 0.372 uA (tt), 1.182 uA (ss), 1.448 uA (sf), 0.553 uA (fs) | extracted, sequencer routed on the kit's cells, S8 |
+| of it, the sequencer from VCC (clock gated) | | 0.765 uA (ff), 0.989 uA (ss), 0.139 uA (tt) | same |
+| the sequencer alone, its clock running | <= 3.6 uA (the architecture's budget; project row) | 0.991 uA (ss), 0.764 uA (ff), 0.140 uA (tt) | sequencer routed on the kit's cells, S8 |
+| the same figure after 1 ms of settling at ff, against 5 us | | 1.654 against 1.656 uA | extracted, PS1 |
+| OTP rail | | VDD less the pull-up's drop at the load (model: 3.292 V at tt, 200 uA); TRIM and READY hold | model, S8 |
+| cells changed | 0 | 0 | extracted, S8 |
+
+At ss the sequencer's current is the leakage of its 48 hold buffers in the kit's ss model (18 nA each, docs/failures.md).
 
 ## Program mode (PROG and PD high; VPP = 1.5 x VDD)
 
 | figure | limit | value | mark, run |
 |---|---|---|---|
-| VPP to rail drop, 3.2 mA drawn from the rail by programming cells | <= 250 mV | 132.3 mV (sf); 73.9 mV (fs) to 110.4 mV (ff) elsewhere | extracted, S6 |
-| the drawn core alone at 3.2 mA (its own budget) | <= 180 mV | 132.4 mV (sf) | core, P2 |
-| the same from the model's pass-pair resistance | | 132.4 mV (sf), 96.5 mV (tt) | model, S6 |
-| largest VOTP - BL on an unselected cell with its word line at 4 V or more | <= 2.0 V (project row) | 1.80 V (ff, fs: VPP - VDD) | extracted, S6 |
-| rail back at VDD after program mode, PD still high | <= 100 mV (project row) | 0.005 mV | extracted, S6 |
-| pattern written into a blank array and read back without reset: bits wrong / READY stale | 0 / 0 | 0 / 0 | extracted, S6 |
+| VPP to rail drop, 3.2 mA drawn from the rail by programming cells | <= 250 mV | 132.3 mV (sf); 73.9 mV (fs) to 110.4 mV (ff) elsewhere | extracted, S8 |
+| the drawn core alone at 3.2 mA (its own budget) | <= 180 mV | 132.4 mV (sf) | core, P3 |
+| the same from the model's pass-pair resistance | | 132.4 mV (sf), 96.5 mV (tt) | model, S8 |
+| largest VOTP - BL on an unselected cell with its word line at 4 V or more | <= 2.0 V (project row) | 1.80 V (ff, fs: VPP - VDD) | extracted, S8 |
+| rail back at VDD after program mode, PD still high | <= 100 mV (project row) | 0.005 mV | extracted, S8 |
+| pattern written into a blank array and read back without reset: bits wrong / READY stale | 0 / 0 | 0 / 0 | extracted, S8 |
 
 ## I/O mode (VPP an input)
 
 | figure | limit | value | mark, run |
 |---|---|---|---|
-| VPP swept 0 to 5.4 V and back: rail from VDD | <= 100 mV | 16.0 mV (sf) | extracted, S6 |
-| the same on 2 ns edges | | 55.4 mV (sf) | extracted, S6 |
-| VPP ramp 0 to 5.4 V in 10 us, VDD on: clamp current | <= 100 uA | 1.59 uA (sf) | extracted, S6 |
-| clamp leakage at VPP = 5.4 V | | 1.59 uA (sf), 0.75 uA (ff), 2.2 nA (tt) | model, S6 |
+| VPP swept 0 to 5.4 V and back: rail from VDD | <= 100 mV | 16.0 mV (sf) | extracted, S8 |
+| the same on 2 ns edges | | 55.4 mV (sf) | extracted, S8 |
+| VPP ramp 0 to 5.4 V in 10 us, VDD on: clamp current | <= 100 uA | 1.59 uA (sf) | extracted, S8 |
+| clamp leakage at VPP = 5.4 V | | 1.59 uA (sf), 0.75 uA (ff), 2.2 nA (tt) | model, S8 |
 
 ## ESD (VDD and VCC floating, 100 pF through 1.5 kohm into VPP, 10 ns rise)
 
 | figure | limit | value | mark, run |
 |---|---|---|---|
-| 1 kV (0.67 A): pad | <= 9 V | 6.03 V (fs) | extracted, C1 |
-| 1 kV: OTP rail | <= 1.0 V | 0.31 V (ff) | extracted, C1 |
-| stretch: 2 kV (1.33 A): pad / rail | <= 9 V / 1.0 V | 6.90 V (sf) / 0.41 V (ff): met; the detector holds the whole 3 us at every corner | extracted, C1 |
+| 1 kV (0.67 A): pad | <= 9 V | 6.03 V (fs) | extracted, S8 |
+| 1 kV: OTP rail | <= 1.0 V | 0.31 V (ff) | extracted, S8 |
+| stretch: 2 kV (1.33 A): pad / rail | <= 9 V / 1.0 V | 6.90 V (sf) / 0.41 V (ff): met; the detector holds the whole 3 us at every corner | extracted, S8 |
 | crossed resistor and capacitor corners, 0.5 to 2 kV, -40 and 125 C: pad / rail | | at most 6.95 V / 0.40 V; detector holds through 3 us in all 16 cases (before the detector's first stage was ratioed in 7b3f1bc; not run again) | extracted, E3 |
 
 An estimate without snapback (the specification's). A VPP rise without VDD of 50 us or slower leaves the clamp off at
@@ -121,14 +127,55 @@ the five corners, 70 us at 125 C with resistors and capacitors high; faster rise
 The keeper holds the pass pair, word lines and bias off while VCC or VDD is missing; DR6 asks word lines under
 0.3 V while VCC is absent, which the fast (1 us) VPP-first order misses (signoff/pending, dr6_wordline_vcc_absent).
 
-## Wake-up timing
+## Sequencer: timing and modes
 
-PD falls; BIAS_EN follows at once (asynchronously, through its level shifter), while PD is synchronised in two
-flops. One BIAS_WAIT cycle later WL0 rises; each next edge strobes the byte on the raised word line (SAE, half a
-cycle) and raises the next; the byte enters its staging latches in that high phase; in the low phase after byte
-3's strobe TRIM's latches take all four bytes, and READY rises at the next edge. At the worst PD phase (just after
-a rising edge) that is eight edges: 397.4 ns at 20 MHz at every corner (S6). The bias reaches 90 % of its final
-current 18.9 to 34.1 ns after BIAS_EN and a sense node resolves 18.1 to 28.8 ns after its word line (S6).
+The sequencer (rtl/rpsw_seq.sv, on VCC) runs from CLK, 20 MHz in every bench; e1, e2, ... are CLK's rising edges
+after PD falls.
+
+**Wake and read (DR2, DR4, DR9).** A read starts whenever PD is low and TRIM is not valid, after a reset too.
+BIAS_EN is PD low, TRIM not valid and no program activity: it rises as PD falls, through its level shifter, while
+PD is synchronised in two flops (set at once by PD high, cleared by two edges). e1: the first synchroniser flop
+takes PD low; e2: BUSY rises; one BIAS_WAIT cycle later WL0 rises; each next edge strobes the byte on the raised
+word line (SAE, half a cycle) and raises the next. A byte enters its staging latches in the low phase after its
+strobe, when the sense latches' Q has settled. The falling edge after byte 3's strobe decides the copy, once:
+TRIM's latches take the four staging bytes in the next high phase, and READY rises as they close, with BIAS_EN
+falling. At the worst PD phase (just after a rising edge) READY comes 8.5 cycles after PD: 422.6 ns at 20 MHz, the
+same within 0.2 ns at every corner (S8). The bias reaches 90 % of its final current 19.1 to 34.2 ns after BIAS_EN
+and a sense node resolves 18.0 to 28.9 ns after its word line (S8).
+
+**Awake with TRIM valid (RC8).** BIAS_EN, the word lines and SAE are off and the sequencer's clock gate is closed,
+so the macro draws leakage only ("Awake and idle"). PD falling while TRIM is valid starts no read; two edges bring
+PD's synchroniser round, then the gate closes again.
+
+**PD rising** takes effect at once, with or without the clock: BIAS_EN, the word line and SAE fall with PD (at most
+2.0 ns from PD at the pin to any read or program output at the slow Liberty corner, FL2), and the read engine is
+cleared. A read cut before the falling edge that decides the copy is never marked valid: TRIM and READY keep their
+last whole word. A copy decided at that edge completes in the next high phase. TRIM is always the whole old or the
+whole new word, and READY is high only beside the new one (DR4).
+
+**Program mode (DR3, DR8).** With PD and PROG high (PROG synchronised in two flops), the sequencer enters program
+mode. PROG_EN rises ENTRY_CYC = 2 whole cycles after the entry edge, so at least two cycles after the read path
+went off, which PD high does at once. READY clears half a cycle before PROG_EN rises, and TRIM holds, so the next
+wake reads the new pattern. While PROG_EN is high, PWE raises WLEN[PA] and PGM = PDIN, registered on CLK's rising
+edge (PA, PDIN and PWE are synchronous inputs). PROG or PD falling ends program mode at once, without the clock:
+PROG_EN, PGM and the program word line fall with the raw input. The sequencer then leaves program mode when the
+clock runs (two edges of synchroniser), and the read path stays off for EXIT_CYC = 2 more cycles.
+
+**What the clock must do in each mode change.** The clock gate (the kit's integrated clock gate, rtl/rpsw_cg.sv)
+stops the sequencer's registers whenever nothing below needs them; CLK then drives that one cell.
+
+| mode change | takes effect without the clock | needs the clock |
+|---|---|---|
+| PD falls, TRIM not valid (wake) | BIAS_EN rises | the read, until READY: 8.5 cycles at most; a clock stopped in a read holds the read where it is, bias and word line on |
+| PD falls, TRIM valid | nothing | two edges for PD's synchroniser, then the gate closes |
+| PD rises | read path off, the read cut short | a copy already decided: the next high phase |
+| PROG rises with PD high | nothing | two edges of synchroniser, the entry edge and two cycles until PROG_EN |
+| PROG or PD falls in program mode | PROG_EN, PGM and the word line off | two edges of synchroniser and two cycles of exit hold before a read may start |
+| RST_N low | every register and TRIM cleared | one clock period while RST_N is low, so that the staging latches' clock gates start closed; they are never seen outside, but a simulation that never runs the clock can leave them at a latch's balance point |
+
+The logic bench (tests/logic) checks each of these on the RTL and the routed netlist: PD raised in every cycle of a
+read and PROG or PD dropped in every cycle of program mode, each with the clock stopped low for 2 us, the read and
+program outputs off within 10 ns, TRIM and READY held, and the next wake right (`logic`, S8).
 
 ![wake-up](wake_timing.png)
 
@@ -136,9 +183,10 @@ current 18.9 to 34.1 ns after BIAS_EN and a sense node resolves 18.1 to 28.8 ns 
 
 | figure | limit | value | mark, run |
 |---|---|---|---|
-| active read, mean of all supplies from PD falling to READY, every cell programmed | <= 400 uA at tt | 266.1 uA (tt) | extracted, sequencer routed, G0 |
-| of it, the sequencer | (30 uA budget) | 24.8 uA (tt) | same |
-| power-down | <= 10 uA | 1.71 uA at ff (design run G0; not measured in S6, S6b or CI: see signoff/pending) | as above |
+| active read, mean of all supplies from PD falling to READY, every cell programmed | <= 400 uA at tt | 263.5 uA (tt) | extracted, sequencer routed on the kit's cells, S8 |
+| of it, the sequencer | (30 uA budget) | 27.3 uA (tt) | same |
+| awake and idle, TRIM valid | <= 10 uA (project row) | 1.678 uA (ff) | same |
+| power-down | <= 10 uA | 1.650 uA (ff) | same |
 
 ## Curves
 

@@ -198,14 +198,15 @@ Figures are `model.settle_error_pct` (`signoff sim ... model`), the stimulus of 
 - **A derate measured on two different paths.** derate_pct read 0.64 % at ss 100 C: the worst hold path with the
   derate and without it ended at different registers. Fix: the no-derate arrival is taken through the same start
   and end points.
-- **Sequencer as transistors slow to set up in ngspice.** The routed netlist (about 5,000 transistors with this
-  issue's RTL) had not reached 90 ns of its transient after 17 minutes, at 5.6 GB (helper's check at tt). Cause:
+- **Sequencer as transistors slow to set up in ngspice.** The routed netlist (about 5,000 transistors with the
+  first cut's RTL) had not reached 90 ns of its transient after 17 minutes, at 5.6 GB (a check at tt). Cause:
   every FET of the kit is a subcircuit that holds its 48 size bins, ngspice copies them all for each transistor,
   and its set-up grows faster than the number of cards (1,000 transistors 22 s, 2,000 transistors 85 s). A
   run-time copy of the kit's model file without the unused bins made it 5 minutes, but the sign-off loads the
   kit's models itself, so the project does not use it: `pd` at ff takes 14.5 minutes (sparse solver replaced by
   KLU and a 20 ns largest step, which halved the analysis), `active` at tt 3 minutes.
-- **pd and active past their time with the final routed netlist (open).** On 5068756's and later trees `pd` and
+- **pd and active past their time with the final routed netlist (closed below, "Power rows in bounded time").**
+  On 5068756's and later trees `pd` and
   `active` ran out of 30, then 60 minutes (S6, CI on 4500ed9). Profile (T1, the active deck at tt alone, by hand):
   4.5 minutes of set-up for the 4,082 transistors of the routed sequencer (hold buffers 568 and port buffers 414 of
   them), 16,423 nodes with BSIM4's body network, about 0.16 s a time point against 0.04 s for the routed sequencer
@@ -252,7 +253,62 @@ Runs are `signoff sim signoff/runpadswitch.toml BENCH --corner C`, each on the t
   corner while the copy took the sense latches' Q through open latches (the input's 15 ns bound plus the latch);
   with TRIM opened in the low phase the path starts at the falling edge and the setup slack is met.
 
-## Helpers' findings in the leaf cells (2026-12-23)
+## Power rows in bounded time and the read path off after READY (2026-12-24)
+
+Runs are `signoff sim signoff/runpadswitch.toml BENCH --corner C` on the tree named, or the runs named in
+docs/review.md.
+
+- **KLU held the step small.** `pd` and `active` ran past 60 minutes (CI on c05df6a). Cause: with `.options klu`
+  the whole macro with the routed sequencer took 517 time points for 150 ns with the clock held (microvolt
+  point-to-point ringing on sequencer nodes), against 42 with ngspice's default sparse solver, which takes large
+  steps there. Fix: KLU out of `pd` and `active` (2ff0e83). With the default solver, `pd` at
+  tt takes 175 s (18 s of set-up, 972 points, 0.16 s a point, 3.6 Newton iterations a point) and `active` at tt
+  257 s (run T2).
+- **pd spent its points on a clock that does nothing.** With the 20 MHz clock running for the whole 6 us, `pd`
+  took 34 points a clock period though the sequencer's own clock is gated in power-down: only the input buffer
+  and the clock gate's clock pin see CLK. Fix: the macro settles with the clock held low (0.055 points a
+  nanosecond at the 20 ns largest step), and the clock runs for the 21 periods at the end that hold the 20-period
+  window (0.65 points a nanosecond). `idle` and `seqpd` do the same. A 1 ms settling at ff gives the same figure
+  within 0.1 % (runs/pd_settle.txt, DR14).
+- **The trapezoidal rule undercounted the clock edges' charge.** `seqpd` at ss read 0.898 uA with ngspice's
+  default trapezoidal integration and its 20 ns largest step, 0.991 uA with Gear and 0.992 uA with the
+  trapezoidal rule at a 1 ns largest step (0.127, 0.140 and 0.137 uA at tt); the node that drives RST_N rang
+  point to point by 40 mV between edges. Fix: Gear in `pd`, `idle` and `seqpd`, whose figure is a mean of small
+  currents over a window (it also took fewer points: 792 against 804 for `seqpd` at tt). `active` keeps the
+  trapezoidal rule: Gear moved it by 0.5 % (262.2 against 263.5 uA at tt) and took 16 % longer (T2).
+- **A latch left metastable by the operating point.** With Gear, `pd` at fs read 3.13 uA, 2.71 uA of it the
+  sequencer, static from 1 us on (S7), against 0.11 uA with the trapezoidal rule. Cause: the reset ran with the
+  clock held, so the staging bytes' clock gates (on the inverted clock, transparent only while it is high) kept
+  the operating point's state, which can sit at a latch's balance point; the trapezoidal rule's ringing kicked it
+  off, Gear's damping left it there, drawing crowbar current. In silicon such a latch resolves at once and draws
+  nothing; the outputs do not depend on it. Fix: `pd` and `seqpd` reset over the clock's first high phase (the
+  clock runs while RST_N is low, which opens every gate's latch), as `idle` already did; the datasheet asks for
+  one clock period in reset.
+- **TRIM through two open latches.** The first cut of the new copy (TRIM's latches open in the high phase after
+  the copy is decided, the staging latches in the high phase after their strobe, byte 3 taken straight from Q)
+  missed the 10 ns output bound by 7.5 ns at the slow corner (FL2): OpenSTA treats two positive latches of one
+  clock as open together, so Q's 15 ns input delay ran through a staging latch and a TRIM latch to the pin. A
+  false path cannot cut it, since the path is split at the latches. Fix: the staging latches open in the low
+  phase after their strobe (the inverted clock gated by the next word line), when Q has settled, and byte 3 is
+  staged too (s3), so TRIM takes staging latches alone and no two latches on a path open in the same phase:
+  setup slack 3.0 ns at slow, 4.4 ns at fast (FL2).
+- **A copy decided in two places.** With PD clearing the read engine at once, a copy whose TRIM latches had
+  opened could finish without valid being set (TRIM new, READY low), since the gate of TRIM's load pulse and the
+  valid flag sampled PD's effect separately. Fix: one flop, cpy, decides the copy at the falling edge after byte
+  3's strobe; TRIM's gate takes cpy and valid rises from cpy as TRIM closes. READY comes half a cycle later than
+  before: 422.6 ns at the worst PD phase against 397.4 ns (S7).
+- **The bench's reset needed no clock edge at time 0 in Icarus.** The logic bench started with PD high and RST_N
+  high, so the read engine's reset (RST_N and not PD) was low from time 0 and Icarus saw no edge: SAE was unknown
+  until the first clock edge and the strobe monitor flagged it. Fix: the bench raises PD and drops RST_N together
+  at 1 ns.
+- **The sequencer's power-down current at ss is the hold buffers' leakage.** `seqpd` reads 0.99 uA at ss
+  (-40 C, VCC 1.62 V) against 0.14 uA at tt and 0.11 uA at fs (S7). An operating point with every device's
+  current (show m : id at ss) puts 18 nA in each of the 48 hold buffers (dlygate4sd3_1): its 0.42/0.5 hvt PMOS
+  X1 with its gate at VCC and its drain at 0 V, in the kit's ss model. Not a fault (the sequencer's budget is 3.6
+  uA and the row's limit 10 uA); the hold buffers are what the program and sense inputs' hold checks need at the
+  fast corner.
+
+## Findings in the leaf cells, made while the leaf schematics were drawn (2026-12-23)
 
 Runs named here are listed in runs/esd_ontime.txt (the clamp) or were `signoff sim` runs of wake (five corners),
 model (tt) and column_mc (ss, 5 seeds) on 98b81d4's tree before and after the bias change.

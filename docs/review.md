@@ -2,8 +2,9 @@
 
 The findings of the design review of the architecture (DR1 to DR15, "runpadswitch: design review of the
 architecture"), the cases of its second review, and the findings of the review of the first cut (RC1 to RC7, same
-document, section "Review of the first cut"), each with the bench or test that shows it closed, or marked open with
-the part of the work that will close it. Every figure names its run:
+document, section "Review of the first cut") and of the review of the macro as built (RC8 to RC12, same document),
+each with the bench or test that shows it closed, or marked open with the part of the work that will close it.
+Every figure names its run:
 
 - **S4** (the fourth whole sign-off run, after the review of the first cut): `signoff run
   signoff/runpadswitch.toml`, 2026-12-23 01:15 to 01:22 UTC, on commit a1bd993 (report in
@@ -56,6 +57,26 @@ the part of the work that will close it. Every figure names its run:
   ngspice by hand with its analysis stopped every 25 ns (`rusage`), once more with every node saved to 322 ns,
   once with Gear integration, and the routed sequencer alone for 600 ns with the same clock, 2026-12-23 12:10
   to 14:30 UTC: the profile quoted in signoff/pending for pd and active.
+- **S7**: `signoff run signoff/runpadswitch.toml`, 2026-12-24 00:33 to 00:52 UTC, on 2ff0e83 (the sequencer of
+  5574d1a, the power decks without KLU). Verdict SIGNOFF FAIL: the new row seq_pd_current lacked the reason its deck
+  needs (no VDD in it), so the clock-gate fault could not be judged, and `pd` at fs read 3.13 uA from a latch that
+  the operating point had left at its balance point (docs/failures.md). Both mended in 9fb2084.
+- **S8**: `signoff run signoff/runpadswitch.toml`, 2026-12-24 00:59 to 01:28 UTC, on 9fb2084. Verdict SIGNOFF OPEN:
+  44 of 45 rows met, the one left (wake_thin_oxide) on signoff/pending; 4 of 4 planted faults caught. 29.0 minutes
+  on 8 cores (spec 17.0, faults 12.0), 168 CPU minutes. Every figure with the pad-switch core extracted and the
+  core-domain inputs through the kit's buffer (RC12).
+- **P3**: `signoff run signoff/padsw_core.toml`, 2026-12-24 00:28 UTC, on 2ff0e83: SIGNOFF PASS, 11.5 s.
+- **T2**: the decks of `signoff sim signoff/runpadswitch.toml pd`, `active`, `idle` and `seqpd` at tt (on 2ff0e83's
+  tree, before the windows were cut to 10 periods), run by hand in their run folders with the sign-off's .spiceinit
+  and ngspice's `rusage all`, the time vector counted by phase; `seqpd` at ss and tt with Gear, with the
+  trapezoidal rule at a 1 ns largest step, and its operating point with every device's current (`show m : id`),
+  2026-12-23 23:40 to 2026-12-24 00:20 UTC: the profile below and in docs/failures.md.
+- **T3**: each of `pd`, `idle`, `seqpd` (five corners) and `active` (tt) on the final decks through `signoff sim`,
+  four at a time on 8 cores, CPU time by /usr/bin/time, 2026-12-24 01:31 UTC onwards: the CPU minutes below.
+- **FL2**: `make flow` on 58dd855's tree, 2026-12-23 23:57 UTC (docs/flow.md). **SL1**: `signoff sim
+  records/runpadswitch.toml chk_sae_load` at the five corners, 2026-12-23 23:30 UTC (SAE's load). **H2**: `signoff
+  sim records/runpadswitch.toml chk_senselatch_hold_col --at tsk=-0.25e-9` at the five corners, 2026-12-24 00:15
+  UTC, 5574d1a's sequencer (the routed WLEN-to-SAE skew). **PS1**: `make pd-settle`, recorded in runs/pd_settle.txt.
 - **S3, E1, M1** (first cut, 2026-12-22, on e88981f and 6815e4a): the runs the figures of the first cut came from;
   kept below only where a row was not run again.
 - **F1**: block decks in the first cut's design folders (not kept in the project), 2026-12-22, five corners. These
@@ -66,17 +87,17 @@ the part of the work that will close it. Every figure names its run:
 | DR1 | sense node must reach the core-supply latch | `wake` prints SN at the strobes, SN's highest value and the largest voltage across a thin-oxide device; `column_mc` prints SN at the strobes under mismatch | blank SN at the strobe >= 1.510 V, programmed SN <= 0.288 V, SN at most 2.008 V at sf (VCC 1.98 V) (S4, `wake`); under mismatch a blank SN down to 1.227 V at ss and a programmed SN up to 0.912 V at ff, every bit right (M2); thin-oxide span 1.925 V at tt, 2.084 V at ff, 2.087 V at sf (S4, wake_thin_oxide) | SN levels closed at the corners and under mismatch (bits right). Open: the thin-oxide rule at ff and sf (`runpadswitch:spec:wake_thin_oxide`, see RC2) |
 | DR2 | wake timeline undercounted | `wake`, four wakes at both extreme PD phases and VPP 0 and 5.4 V, prints the wake time, bias 90 % time and the slowest word-line-to-SN time | t_wake 397.4 ns at every corner; bias 90 % 18.9 to 34.1 ns; word line to SN 18.1 to 28.8 ns (S4) | closed |
 | DR3 | program mode could not select a cell | `prog` programs 0xFF into byte 1 and 0x5A into byte 2 through the cell path; `writeread` programs 0xA55A0FF0 byte by byte and reads it back | drop 82.5 to 141.0 mV with 3.2 mA drawn, worst at sf; writeread bit errors 0 (S4) | closed |
-| DR4 | TRIM torn by a re-read or PD mid-read | logic bench raises PD in every cycle 0 to 10 of a read, early and late in the cycle, around the real-number model, on the RTL and on the routed netlist; TRIM's latches open together for one low phase, with every input settled, and close on the edge that raises READY | TRIM always the whole old or the whole new word; 0 failures on the RTL and on the routed netlist (S6, `logic`) | closed |
+| DR4 | TRIM torn by a re-read or PD mid-read | logic bench raises PD in every cycle 0 to 10 of a read, early and late in the cycle, with the clock running on or stopped low for 2 us, around the real-number model, on the RTL and on the routed netlist; the copy is decided once, at the falling edge after byte 3's strobe, TRIM's latches take the four staging bytes in the next high phase and READY rises as they close | TRIM always the whole old or the whole new word, READY only beside the new one; 0 failures in 991 checks on the RTL and on the routed netlist (S8, `logic`) | closed |
 | DR5 | fast VPP edges fire the clamp, turn P1 on | `io` (pad switch, 2 ns edges both ways after the sweep); `io_read` (whole macro, 2 ns edges both ways during a read) | edge rail deviation 26.7 to 45.2 mV (`io`) and 29.1 to 67.1 mV (`io_read`), clamp current at most 5.6 uA, bits right, no false program (S4); G1 at most 0.11 V with VDD at 2.5 V on 2 ns edges (F1) | closed |
 | DR6 | VCC absent leaves the shifters undefined | supply keeper (supkeep) and the KEEP input of every level shifter; `make seq`: pad switch, read path and array, every core-domain input from a kit buf_2 on VCC at its reset level, six supply orders up and down, 1 us and 1 ms ramps, ss and ff | no cell programmed in any of the 24 cases; the rail never above the corner's VDD by more than 1.5 mV; highest word line 0.71 V (ss) and 0.29 V (ff) where VPP rises in 1 us before VDD, at most 0.22 V with 1 ms ramps (Q1, schematic); with the core extracted 0.96 V (ss) and 1.25 V (ff) there, at most 0.24 V with 1 ms ramps, no cell programmed (Q2); the clamp fires (about 1 A from the bench's ideal source) when VPP rises in 1 us before VDD, at most 0.75 uA with 1 ms ramps (Q1); keeper trips at VCC 0.88 to 1.25 V (F1), inside the corrected window of 0.8 to 1.5 V | no false program or rail fault closed; open: word lines above DR6's 0.3 V on a 1 us VPP-first rise (`dr6_wordline_vcc_absent`) |
 | DR7 | ESD: the OTP rail follows the pad before P2 turns off | `esd` prints min(C1 - VPP), max(VPP - G1) and the peak of VDD | rail at most 0.24 V at 1 kV and 0.33 V at 2 kV; C1 - VPP down to -1.02 V; VPP - G1 up to 5.17 V at 1 kV and 5.30 V at 2 kV; VDD peak at most 0.10 V at 1 kV (S4); rail at most 0.31 V over the crossed RC sweep (E2) | rail limit closed; G1 lags the pad by more than \|Vtp\| in the first nanoseconds (open, `esd_g1_lag`) |
 | DR8 | program entry and exit race the read path | `prog` enters program mode with PD and PROG rising together in the middle of a read; logic bench checks the order | false programs 0 at every corner; charge back into VDD 0.19 to 0.51 pC at entry (S4); dead time 0.94 to 1.49 ns at entry, 4.0 to 9.4 ns at exit (F1); PROG_EN two cycles after the read path is off, read path off two cycles after PROG_EN falls (S4, `logic`) | closed. The exit charge (8.2 to 9.5 pC, S4) is mostly the rail capacitance returning from VPP to VDD, not shoot-through |
 | DR9 | a reset while PD is low loses the trims | logic bench resets in every cycle 0 to 11 of a read with PD low | READY and the right pattern within 400 ns each time, RTL and routed netlist (S6, `logic`) | closed |
 | DR10 | detector RC corners misjudged | `make esd-sweep`: 0.5, 1, 1.5, 2 kV, res high with cap low and res low with cap high, -40 and 125 C | pad at most 6.96 V and rail at most 0.31 V (2 kV, 125 C); the detector holds through the 3 us run in all 16 cases (source at most 0.63 V at 3 us) (E2) | closed. The sweep (typical devices) was made before the detector's first stage was ratioed and is not run again; the on-time with VPP held, at the five corners and at the records' crossed corners sf_rclow and fs_rchigh, is 2.22 to 3.83 us with N2A 0.42/8, against 598 to 1415 ns with N2A 1/0.5, whose trip followed its threshold (B1, runs/esd_ontime.txt) |
-| DR11 | the sequencer's power-down current was not counted | clock gate in the sequencer (rpsw_cg, the kit's dlclkp in synthesis, so CLK drives that cell alone); `pd` and `active` run the routed netlist on the kit's cell SPICE and print its VCC current apart (i_seq_ua) | pd at ff 1.71 uA of which the sequencer 0.82 uA, clock running; active 266.1 uA at tt, of which the sequencer 24.8 uA (G0); the logic bench checks that the clock stops in power-down (S6) | closed but for the planted fault without the clock gate (`dr11_clock_gate_fault`) |
+| DR11 | the sequencer's power-down current was not counted | clock gate in the sequencer (rpsw_cg, the kit's dlclkp in synthesis, so CLK drives that cell alone); `pd`, `active` and `idle` run the routed netlist on the kit's cell SPICE and print its VCC current apart (i_seq_ua); `seqpd` runs it alone in power-down with the clock running, against the 3.6 uA budget (row seq_pd_current); planted fault clock_gate_removed (the registers on CLK straight, the flow run again) | the sequencer in pd 0.139 (tt) to 0.989 uA (ss), 0.765 uA at ff; alone 0.127 to 0.991 uA (S8); the fault reads 13.7 to 22.7 uA and fails seq_pd_current at every corner (S8, faults) | closed |
 | DR12 | ESD clamp lets go while the source still holds tens of volts | `esd` runs 3 us, prints the detector's release time and the source voltage then | at 1 kV the detector does not release within 3 us at any corner; at 2 kV ff it releases at 1160 ns with 1.6 V left (S4); no release within 3 us in the crossed sweep (E2); a 1 us VPP rise without VDD fires the clamp, a 1 ms one does not (Q1); with the ratioed first stage the detector holds the whole 3 us at 1 and 2 kV at every corner, and a rise of 50 us or slower without VDD leaves the clamp off at the five corners, 70 us at 125 C with res and cap high (B1, `ramp_novdd`) | closed |
 | DR13 | untrimmed reference too close to the programmed cell | `wake` prints the smallest margin at every corner; `column_mc` prints the reference margin and, since RC3, each amplifier's trip margin, at every corner and under 30 seeds at ss and ff | reference margin 21.0 to 38.6 % at the corners (S4, `wake`); trip margin 21.2 to 40.8 % at the corners (S4, column_trip_margin); under 30 seeds: reference margin down to 18.5 % (ss) and 21.9 % (ff), trip margin down to 14.7 % (ss) and 16.7 % (ff), 0 bit errors, sigma / mean of one amplifier's trip margin 0.161 (ss) and 0.147 (ff) against 1 / 4.5 (M2, S4) | bits and the 4.5-sigma spread closed; open: 20 % under mismatch (`sense_margin_mismatch`) |
-| DR14 | pd and active measured the wrong quantity | `pd` settles 6 us from a reset in power-down and averages the last 1 us; `pd` and `active` print each supply and the sum of magnitudes | pd 1.71 uA at ff (VDD 0.36, VCC 0.84, VPP 0.51 uA); active 266.1 uA at tt (VDD 170.2, VCC 95.8) (G0) | open: pd and active with the routed sequencer ran out of time in S6 and CI (pending); the check against a 1 ms run at ff not run yet |
+| DR14 | pd and active measured the wrong quantity | `pd` settles 5 us from a reset in power-down with the clock held, then averages 10 whole periods with it running; `pd`, `active`, `idle` print each supply and the sum of magnitudes; the settling checked once against 1 ms at ff (make pd-settle) | pd 1.650 uA at ff (VDD 0.356, VCC 0.781, VPP 0.513 uA); active 263.5 uA at tt (VDD 166.6, VCC 96.8 uA) (S8); pd at ff 1.656 uA after 5 us and 1.654 uA after 1 ms (PS1) | closed |
 | DR15 | sf and fs meant the reverse | corners as the locked limits file sets them; `prog` worst at sf | drop 141.0 mV at sf, the largest (S4) | closed |
 
 ## Second review of the plan
@@ -105,9 +126,9 @@ runs on copies. Each is kept as a row, a record or an open item of the project.
 | RC4 | leaf schematics were written from device lists | each leaf redrawn in xschem with wires, signal flow left to right, supplies at the top, VSS at the bottom, reasons beside the devices; tools/schematics and its CI check removed | reading; each redrawn cell's netlist compared with the grid schematic's (ports, devices, terminals, sizes) | 0 differences in all ten cells (the eight unchanged cells against e012b7b's; senseamp and progdrv against netlists of their new device lists, senseamp once more at its final sizes) | closed |
 | RC5 | the ESD rows could not be judged as locked | the locked rows carry their reason; make esd-check and its CI step removed | `signoff run` judges esd_pad, esd_rail and the 2 kV stretch rows | pad 5.26 to 6.23 V and rail 0.13 to 0.24 V at 1 kV; 6.81 V and 0.33 V at 2 kV (S4) | closed |
 | RC6 | three budgets of the plan were infeasible | architecture, section 5: corrections 1 to 3 | correction 1 (well selector): `io` sweeps through the zone where the pair is off and `io_read` reads there on 2 ns edges; correction 2 (keeper window 0.8 to 1.5 V): keeper trip 0.88 to 1.25 V (F1) and `make seq`; correction 3 (per-block currents): the `pd` and `active` totals | rail 7.8 to 16.6 mV from VDD over the sweep, 67.1 mV at most on the edges, bits right (S4); keeper inside the window (F1, not repeated by a project bench); pd at most 5.55 uA, active 241.4 uA at tt (S4) | the pending rows wellsel_tracking, supkeep_vcc_threshold, bias_off_current and sense_amp_current are removed: each figure now holds against its corrected budget |
-| RC7 | power-down at ff 125 C is at risk once the sequencer counts | lean logic (staging bytes and TRIM as latches loaded by gated clocks, byte 3 held once by the sense latches, the kit's clock gate; 205 cells out of synthesis against 305); the core-domain analog leakage cut (the sense latches' thin devices at L = 0.5: they drew 6.08 of the 6.96 uA at ff) | `pd` with the routed sequencer on the kit's cells, every corner | pd at ff 1.71 uA, of which the sequencer 0.82 uA (G0), against 6.96 uA without the sequencer before (S5); the Liberty estimate of the first cut's sequencer was 2.6 uA at 100 C | closed in the design run G0 only: the sign-off's `pd` with the final routed netlist runs past its time (pd_current in signoff/pending; profile T1) |
+| RC7 | power-down at ff 125 C is at risk once the sequencer counts | lean logic (staging bytes and TRIM as latches loaded by gated clocks, the kit's clock gate; 198 cells out of synthesis against 305); the core-domain analog leakage cut (the sense latches' thin devices at L = 0.5: they drew 6.08 of the 6.96 uA at ff) | `pd` with the routed sequencer on the kit's cells, every corner | pd at most 1.650 uA (ff), of which the sequencer 0.765 uA (S8), against 6.96 uA without the sequencer before (S5); the Liberty estimate of the first cut's sequencer was 2.6 uA at 100 C | closed |
 
-Found while drawing the leaf schematics (the helpers' notes, in cells they could not change), each settled by a run
+Found while the leaf schematics were drawn (notes on cells that the drawing left unchanged), each settled by a run
 since:
 - the level shifter's contention when KEEP and IN are high together (`find_lvlshift_keep_contention`; K1): real. With
   VCC up, an input high and VDD under the keeper's release (1.84 to 2.71 V by corner), a shifter on H draws 316 to
@@ -140,13 +161,17 @@ cross VCC/2 from 132 ps after SAE at the latest corner (ss). In the read column 
 falls and WLEN[k+1] rises on SAE's edge, SAE 1.22 to 1.51 ns after WLEN, more than the routed design's 1.13 ns at
 the slow Liberty corner), a changing sense node leaves its level by 10 % of VCC 1.5 ns after SAE at the earliest
 (ss), crosses VCC/2 6.5 ns after it and A 8.6 ns after it (ff) at the earliest: the latch has more than 1.4 ns of
-hold margin, over 6 ns at the VCC/2 points; every bit right. Not a problem at these timings; no change to the latch.
+hold margin, over 6 ns at the VCC/2 points; every bit right. Not a problem at these timings; no change to the latch. Checked
+again on today's sequencer with SAE's load from the latches' netlist (88 fF in the constraints, SL1): the routed
+design has SAE rising 0.49 ns after WLEN falls at the slow corner and 0.18 ns at the fast one (FL2); the read column
+at that skew (0.18 to 0.51 ns at the latches) has a changing sense node leave its level 2.40 ns after SAE at the
+earliest (ss), every bit right at every corner (H2).
 
 ## Layout of the pad-switch core
 
 The core drawn as the architecture's layout of padsw_core asks (layout/padsw_core.tcl, one Magic Tcl script), checked
 on its own (signoff/padsw_core.toml) and put in place of its schematic in every macro bench. The keeper, pull-up
-and shifter blocks were first cuts by helpers, each held to its leaf by Magic's DRC and netgen before it was
+and shifter blocks were drawn first as separate cuts, each held to its leaf by Magic's DRC and netgen before it was
 placed; the pass group and the top cell were drawn here.
 
 | # | item | how | shown by | figures and run | status |
@@ -173,8 +198,48 @@ thin devices at L = 0.5 the macro draws 0.89 uA at ff without the sequencer (doc
 
 | # | item | how | shown by | figures and run | status |
 |---|---|---|---|---|---|
-| MD1 | a real-number model compared with the transistors on one main figure | model/rpsw_model.sv (rail by mode, bias start, each sense node slewing with cell less reference current on its capacitance, the latches, the array); its parameters from block decks at the corner (model/*.sp), none from the column | row model_settle (bias enable to the slowest sense node resolved, model against the transistor column, at most 15 %) | 9.3 % at ss, 0.7 to 5.9 % elsewhere (S6) | closed |
-| MD2 | a planted circuit fault that moves a figure of the model | tests/faults/bias_en_unshifted.patch: the bias enabled from the core-domain BIAS_EN in place of its VDD-level copy, a net-name slip in the read path | [[fault]], fails model_settle | 29.0 % at tt, 75.7 % at fs in a design run (the fs column never resolves its blank nodes); in S6 the bench stopped at fs instead of printing, mended in f9ddd61 | caught (CI run on 4500ed9) |
-| LG1 | the sequencer's bench runs around the model, on the RTL and the routed netlist | tests/logic/tb_rpsw_seq.sv instantiates rpsw_model with the typical corner's parameters; a read, a program (24-cycle pulses that program the model's cells) and each mode change go through its rail and sense equations; tests/logic/run.sh runs it and the reset test on the RTL and on the flow's 6_final.v with the kit's cell models | rows logic_bench, logic_reset, logic_bench_gl, logic_reset_gl | 0 failures in 499 checks and 0 unknown outputs, on both (S6) | closed |
-| LG2 | a planted sequencer fault | tests/faults/valid_kept_in_program.patch: the valid flag not cleared as PROG_EN rises | [[fault]], fails logic_bench | caught (S6) | closed |
-| LG3 | the stock OpenROAD flow, routed without violation, no negative slack at slow and fast with a 5 % derate | flow/run.sh, flow/config.mk, flow/rpsw_seq.sdc; flow/figures.sh reads the routed result | rows flow_drc, flow_antenna, flow_derate, flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast | 0, 0, 5 %, 0 ns (a latch borrows; 3.40 ns where none does), 0.472 ns, 0 ns, 0.179 ns (S6, FL1) | closed; two pins over the slew limit (`flow_max_slew`) |
+| MD1 | a real-number model compared with the transistors on one main figure | model/rpsw_model.sv (rail by mode, bias start, each sense node slewing with cell less reference current on its capacitance, the latches, the array); its parameters from block decks at the corner (model/*.sp), none from the column | row model_settle (bias enable to the slowest sense node resolved, model against the transistor column, at most 15 %) | 9.3 % at ss, 0.7 to 5.9 % elsewhere (S8) | closed |
+| MD2 | a planted circuit fault that moves a figure of the model | tests/faults/bias_en_unshifted.patch: the bias enabled from the core-domain BIAS_EN in place of its VDD-level copy, a net-name slip in the read path | [[fault]], fails model_settle | 15.2 to 89.4 % at the five corners, 89.4 % at ff (S8, faults) | caught (S8) |
+| LG1 | the sequencer's bench runs around the model, on the RTL and the routed netlist | tests/logic/tb_rpsw_seq.sv instantiates rpsw_model with the typical corner's parameters; a read, a program (24-cycle pulses that program the model's cells) and each mode change go through its rail and sense equations; tests/logic/run.sh runs it and the reset test on the RTL and on the flow's 6_final.v with the kit's cell models | rows logic_bench, logic_reset, logic_bench_gl, logic_reset_gl | 0 failures in 991 checks and 0 unknown outputs in 860, on both (S8) | closed |
+| LG2 | a planted sequencer fault | tests/faults/valid_kept_in_program.patch: the valid flag not cleared before PROG_EN rises | [[fault]], fails logic_bench | caught: 179 failures (S8) | closed |
+| LG3 | the stock OpenROAD flow, routed without violation, no negative slack at slow and fast with a 5 % derate | flow/run.sh, flow/config.mk, flow/rpsw_seq.sdc; flow/figures.sh reads the routed result | rows flow_drc, flow_antenna, flow_derate, flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast | 0, 0, 5 %, 3.007 ns (no latch borrows), 0.554 ns, 4.385 ns, 0.173 ns; no slew, capacitance or fanout violator (S8, FL2) | closed |
+
+## Review of the macro as built
+
+Five findings (RC8 to RC12, "runpadswitch: design review of the architecture", section "Review of the macro as
+built"), read on c05df6a with a clean-clone CI run of it.
+
+| # | finding | fix | shown by | figures and run | status |
+|---|---|---|---|---|---|
+| RC8 | the read path stayed on after READY, and PD or PROG acted only through the clock | rtl/rpsw_seq.sv: BIAS_EN is PD low, TRIM not valid and no program activity; PD high clears the read engine at once (no clock edge); PROG_EN, PGM and the program word lines are gated by the raw PD and PROG; the copy is decided once, after the last strobe, so a read cut short is never marked valid; the clock gate runs only while a read, a synchroniser or program mode needs it (architecture, correction 6) | logic bench: PD raised in every cycle 0 to 10 of a read, early and late, the clock running on or stopped low for 2 us; PROG or PD dropped in every cycle 0 to 9 of program mode, early and late, the clock stopped for 2 us; the read path off and the clock gated with PD low and TRIM valid; on the RTL and the routed netlist. Rows idle_current, idle_bits, idle_false_programs (`idle`: PD low, TRIM valid, clock running, the routed sequencer on transistors, every corner) | outputs off within 10 ns, TRIM and READY held, the next wake right: 0 failures in 991 checks, RTL and routed (S8); PD or PROG to any read or program output at most 1.99 ns at the slow corner (FL2); idle current 0.381 (tt) to 1.678 uA (ff) against 141.8 uA at tt before, TRIM right and no cell changed (S8) | closed |
+| RC9 | the power rows could not be judged in CI's time | KLU out of the power decks (it held the step at 0.3 ns); `pd`, `idle` and `seqpd` settle with the clock held and average 10 whole clock periods with it running; Gear in those three; minutes at most 30 for every bench | the profile T2 (below) and each deck's CPU time alone (T3); S8's time; CI's time on a clean clone | below | closed |
+| RC10 | the thin-oxide figure came from the wake alone | one include over every thin device in `wake`, `prog` and `writeread` | not built | | open (`rc10_thin_oxide_prog_writeread`) |
+| RC11 | in two mismatch seeds the reference current is disturbed late in the read | find the disturbance, print those seeds' strobe margin | not built | | open (`rc11_reference_disturbed`) |
+| RC12 | clock and digital inputs came from ideal sources | benches/macro.inc drives CLK, RST_N, PD, PROG, PA, PDIN and PWE through the kit's buf_2 (the driving cell of the sequencer's constraints) on a supply of their own at VCC's level, so the figures hold the macro's current alone; `seqpd` does the same; every macro bench ran again | every row of S8 (`wake`, `prog`, `writeread`, `io_read`, `pd`, `active`, `idle`) | wake 422.6 ns (ss), 0 bits wrong; active 263.5 uA at tt (S8). `column_mc` and the model's column decks drive the sequencer's outputs (BIAS_EN, WLEN, SAE), not the macro's inputs, and still do so from sources with 0.2 ns edges; H1 and H2 ran SAE through buf_2 | closed for the macro's inputs |
+
+Where the power decks' time goes (T2, tt, before the windows were cut from 20 to 10 periods; ngspice's own counts):
+
+| deck | set-up | points | points a nanosecond, by phase | CPU a point | Newton iterations a point |
+|---|---|---|---|---|---|
+| `pd` (Gear) | 18 s | 972 | reset 0.6; clock held 0.055; clock running 0.65 | 0.16 s | 3.6 |
+| `idle` (Gear) | 19 s | 1,999 | before PD 1.03; read 1.81; clock held 0.057; clock running 0.65 | 0.20 s | 5.0 |
+| `active` (trapezoidal) | 18 s | 1,367 | before PD 1.65; read 1.85; after READY 1.41 | 0.18 s | 4.4 |
+| `seqpd` (Gear) | 15 s | 792 | clock held 0.084; clock running 0.67 | 0.14 s | 4.0 |
+
+Load takes about half of each point's time, LU factoring a quarter, the solve a tenth. A clock edge costs about 17
+points whatever the logic does, so the running clock sets the cost: the decks run it only for the reset, the read
+and a window of 10 whole periods.
+
+CPU minutes of each power deck alone at its corner (T3: the final decks through `signoff sim`, four at a time on 8
+cores; user and system time):
+
+| deck | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| `pd` | 2.0 | 2.3 | 1.9 | 2.2 | 1.9 |
+| `idle` | 6.3 | 6.2 | 6.0 | 5.2 | 6.9 |
+| `active` | 4.2 | | | | |
+| `seqpd` | 1.2 | 1.3 | 1.3 | 1.4 | 1.4 |
+
+The figures of T3 agree with S8's 20-period windows: pd 1.650 uA at ff, idle 1.679 uA at ff, seqpd 0.990 uA at ss.
+Every deck is under 15 CPU minutes. S8 took 29.0 minutes on 8 cores and 168 CPU minutes in all (spec 17.0
+minutes, faults 12.0); CI's whole run is below.
