@@ -136,7 +136,7 @@ pattern is written into a blank array and read back without a reset. The rail is
 and no bench changes a cell it did not mean to. 2 ns VPP edges during a read leave every bit right, the rail at
 most 82.7 mV from VDD. An unselected cell in program mode sees at most 1.80 V. Missed: the largest voltage across
 a thin-oxide device, 2.091 V at ff against 1.98 V, open after three recorded attempts. The pd bench's 5 us of
-settling gives the same figure as 1 ms at ff within 0.1 % (PS1). Records outside CI: the ESD sweep
+settling gives the same figure as 1 ms at ff within 0.2 % (PS1: 1.648 against 1.650 uA). Records outside CI: the ESD sweep
 (runs/esd_sweep.txt, E3), power sequencing (runs/seq.txt, Q2, with stand-in output buffers for the sequencer) and
 mismatch (runs/mismatch.txt, M2, before the sense latch's change), each named in docs/review.md.
 

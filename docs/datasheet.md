@@ -20,7 +20,8 @@ the corner's parameters from its block decks; *core*: the drawn core alone, extr
   core alone, SIGNOFF PASS; the core is unchanged since P2, 2026-12-23 on f9ddd61).
 - **FL2**, **SL1**, **H2**: the sequencer's flow run, the SAE load and the sense latch's hold against the routed
   skew, named in docs/flow.md and docs/review.md.
-- **PS1**: `make pd-settle` (DR14's check of pd's settling), recorded in runs/pd_settle.txt.
+- **PS1**: `make pd-settle` (DR14's check of pd's settling), 2026-12-24 01:48 UTC on 654b728, recorded in
+  runs/pd_settle.txt.
 - **B1**, **E3**, **Q2**: the clamp's on-time and VPP rise without VDD (`esd_ontime`, `ramp_novdd`), the ESD sweep
   and the power-sequencing records, named in docs/review.md.
 
@@ -76,7 +77,7 @@ Once READY is high the bias, the sense amplifiers, the word lines and the sequen
 | current of all supplies, sum of magnitudes | <= 10 uA | 1.650 uA (ff); 0.372 uA (tt), 1.182 uA (ss), 1.448 uA (sf), 0.553 uA (fs) | extracted, sequencer routed on the kit's cells, S8 |
 | of it, the sequencer from VCC (clock gated) | | 0.765 uA (ff), 0.989 uA (ss), 0.139 uA (tt) | same |
 | the sequencer alone, its clock running | <= 3.6 uA (the architecture's budget; project row) | 0.991 uA (ss), 0.764 uA (ff), 0.140 uA (tt) | sequencer routed on the kit's cells, S8 |
-| the same figure after 1 ms of settling at ff, against 5 us | | 1.654 against 1.656 uA | extracted, PS1 |
+| the same figure after 1 ms of settling at ff, against 5 us | | 1.648 against 1.650 uA | extracted, PS1 |
 | OTP rail | | VDD less the pull-up's drop at the load (model: 3.292 V at tt, 200 uA); TRIM and READY hold | model, S8 |
 | cells changed | 0 | 0 | extracted, S8 |
 

@@ -267,9 +267,10 @@ docs/review.md.
 - **pd spent its points on a clock that does nothing.** With the 20 MHz clock running for the whole 6 us, `pd`
   took 34 points a clock period though the sequencer's own clock is gated in power-down: only the input buffer
   and the clock gate's clock pin see CLK. Fix: the macro settles with the clock held low (0.055 points a
-  nanosecond at the 20 ns largest step), and the clock runs for the 21 periods at the end that hold the 20-period
-  window (0.65 points a nanosecond). `idle` and `seqpd` do the same. A 1 ms settling at ff gives the same figure
-  within 0.1 % (runs/pd_settle.txt, DR14).
+  nanosecond at the 20 ns largest step), and the clock runs for the 11 periods at the end that hold a 10-period
+  window (0.65 points a nanosecond; the 20-period window of T2 read the same within 0.1 % in T3). `idle` and
+  `seqpd` do the same. A 1 ms settling at ff gives the same figure within 0.2 % (1.648 against 1.650 uA;
+  runs/pd_settle.txt, PS1, DR14).
 - **The trapezoidal rule undercounted the clock edges' charge.** `seqpd` at ss read 0.898 uA with ngspice's
   default trapezoidal integration and its 20 ns largest step, 0.991 uA with Gear and 0.992 uA with the
   trapezoidal rule at a 1 ns largest step (0.127, 0.140 and 0.137 uA at tt); the node that drives RST_N rang

@@ -76,7 +76,8 @@ Every figure names its run:
 - **FL2**: `make flow` on 58dd855's tree, 2026-12-23 23:57 UTC (docs/flow.md). **SL1**: `signoff sim
   records/runpadswitch.toml chk_sae_load` at the five corners, 2026-12-23 23:30 UTC (SAE's load). **H2**: `signoff
   sim records/runpadswitch.toml chk_senselatch_hold_col --at tsk=-0.25e-9` at the five corners, 2026-12-24 00:15
-  UTC, 5574d1a's sequencer (the routed WLEN-to-SAE skew). **PS1**: `make pd-settle`, recorded in runs/pd_settle.txt.
+  UTC, 5574d1a's sequencer (the routed WLEN-to-SAE skew). **PS1**: `make pd-settle`, 2026-12-24 01:48 UTC on
+  654b728, recorded in runs/pd_settle.txt.
 - **S3, E1, M1** (first cut, 2026-12-22, on e88981f and 6815e4a): the runs the figures of the first cut came from;
   kept below only where a row was not run again.
 - **F1**: block decks in the first cut's design folders (not kept in the project), 2026-12-22, five corners. These
@@ -97,7 +98,7 @@ Every figure names its run:
 | DR11 | the sequencer's power-down current was not counted | clock gate in the sequencer (rpsw_cg, the kit's dlclkp in synthesis, so CLK drives that cell alone); `pd`, `active` and `idle` run the routed netlist on the kit's cell SPICE and print its VCC current apart (i_seq_ua); `seqpd` runs it alone in power-down with the clock running, against the 3.6 uA budget (row seq_pd_current); planted fault clock_gate_removed (the registers on CLK straight, the flow run again) | the sequencer in pd 0.139 (tt) to 0.989 uA (ss), 0.765 uA at ff; alone 0.127 to 0.991 uA (S8); the fault reads 13.7 to 22.7 uA and fails seq_pd_current at every corner (S8, faults) | closed |
 | DR12 | ESD clamp lets go while the source still holds tens of volts | `esd` runs 3 us, prints the detector's release time and the source voltage then | at 1 kV the detector does not release within 3 us at any corner; at 2 kV ff it releases at 1160 ns with 1.6 V left (S4); no release within 3 us in the crossed sweep (E2); a 1 us VPP rise without VDD fires the clamp, a 1 ms one does not (Q1); with the ratioed first stage the detector holds the whole 3 us at 1 and 2 kV at every corner, and a rise of 50 us or slower without VDD leaves the clamp off at the five corners, 70 us at 125 C with res and cap high (B1, `ramp_novdd`) | closed |
 | DR13 | untrimmed reference too close to the programmed cell | `wake` prints the smallest margin at every corner; `column_mc` prints the reference margin and, since RC3, each amplifier's trip margin, at every corner and under 30 seeds at ss and ff | reference margin 21.0 to 38.6 % at the corners (S4, `wake`); trip margin 21.2 to 40.8 % at the corners (S4, column_trip_margin); under 30 seeds: reference margin down to 18.5 % (ss) and 21.9 % (ff), trip margin down to 14.7 % (ss) and 16.7 % (ff), 0 bit errors, sigma / mean of one amplifier's trip margin 0.161 (ss) and 0.147 (ff) against 1 / 4.5 (M2, S4) | bits and the 4.5-sigma spread closed; open: 20 % under mismatch (`sense_margin_mismatch`) |
-| DR14 | pd and active measured the wrong quantity | `pd` settles 5 us from a reset in power-down with the clock held, then averages 10 whole periods with it running; `pd`, `active`, `idle` print each supply and the sum of magnitudes; the settling checked once against 1 ms at ff (make pd-settle) | pd 1.650 uA at ff (VDD 0.356, VCC 0.781, VPP 0.513 uA); active 263.5 uA at tt (VDD 166.6, VCC 96.8 uA) (S8); pd at ff 1.656 uA after 5 us and 1.654 uA after 1 ms (PS1) | closed |
+| DR14 | pd and active measured the wrong quantity | `pd` settles 5 us from a reset in power-down with the clock held, then averages 10 whole periods with it running; `pd`, `active`, `idle` print each supply and the sum of magnitudes; the settling checked once against 1 ms at ff (make pd-settle) | pd 1.650 uA at ff (VDD 0.356, VCC 0.781, VPP 0.513 uA); active 263.5 uA at tt (VDD 166.6, VCC 96.8 uA) (S8); pd at ff 1.650 uA after 5 us and 1.648 uA after 1 ms, both with 10-period windows (PS1) | closed |
 | DR15 | sf and fs meant the reverse | corners as the locked limits file sets them; `prog` worst at sf | drop 141.0 mV at sf, the largest (S4) | closed |
 
 ## Second review of the plan
