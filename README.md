@@ -140,6 +140,10 @@ settling gives the same figure as 1 ms at ff within 0.2 % (PS1: 1.648 against 1.
 (runs/esd_sweep.txt, E3), power sequencing (runs/seq.txt, Q2, with stand-in output buffers for the sequencer) and
 mismatch (runs/mismatch.txt, M2, before the sense latch's change), each named in docs/review.md.
 
+CI (`bash .ci/run`, run **C2**) on a fresh clone of 1b1cf49 with an empty HOME exited 0 in 24.3 minutes on 8
+cores, 149 CPU minutes in all: padsw_core SIGNOFF PASS, runpadswitch SIGNOFF OPEN with the same 44 of 45 rows met
+and 4 of 4 faults caught (docs/review.md gives each power deck's CPU minutes).
+
 ## What is open
 
 signoff/pending lists every item not met, with its figure and run; CI prints it. The specification's one open row

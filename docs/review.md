@@ -73,6 +73,8 @@ Every figure names its run:
   2026-12-23 23:40 to 2026-12-24 00:20 UTC: the profile below and in docs/failures.md.
 - **T3**: each of `pd`, `idle`, `seqpd` (five corners) and `active` (tt) on the final decks through `signoff sim`,
   four at a time on 8 cores, CPU time by /usr/bin/time, 2026-12-24 01:31 UTC onwards: the CPU minutes below.
+- **C2**: CI (`bash .ci/run`) on a fresh clone of 1b1cf49 with an empty HOME, 2026-12-24 01:55 to 02:19 UTC: exit 0,
+  padsw_core SIGNOFF PASS, runpadswitch SIGNOFF OPEN (44 of 45 rows, 4 of 4 faults); times below.
 - **FL2**: `make flow` on 58dd855's tree, 2026-12-23 23:57 UTC (docs/flow.md). **SL1**: `signoff sim
   records/runpadswitch.toml chk_sae_load` at the five corners, 2026-12-23 23:30 UTC (SAE's load). **H2**: `signoff
   sim records/runpadswitch.toml chk_senselatch_hold_col --at tsk=-0.25e-9` at the five corners, 2026-12-24 00:15
@@ -243,4 +245,11 @@ cores; user and system time):
 
 The figures of T3 agree with S8's 20-period windows: pd 1.650 uA at ff, idle 1.679 uA at ff, seqpd 0.990 uA at ss.
 Every deck is under 15 CPU minutes. S8 took 29.0 minutes on 8 cores and 168 CPU minutes in all (spec 17.0
-minutes, faults 12.0); CI's whole run is below.
+minutes, faults 12.0), before the windows were cut.
+
+CI's whole run, **C2**: `bash .ci/run` on a fresh clone of 1b1cf49 beside a link to the shared folder, with an
+empty HOME, 8 cores, 2026-12-24 01:54:48 to 02:19:09 UTC: exit 0, 24.3 minutes wall and 149 CPU minutes (user and
+system, by /usr/bin/time over the whole run). The flow took 72 s; padsw_core SIGNOFF PASS; runpadswitch SIGNOFF
+OPEN, 44 of 45 rows met (spec 15.0 minutes), 4 of 4 planted faults caught (8.0 minutes), the one row left
+(wake_thin_oxide) on signoff/pending. No 2-core machine was run: 149 CPU minutes on two cores is about 75 minutes
+if both stay busy, inside CI's 120; that is an estimate, not a measurement.
