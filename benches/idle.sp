@@ -3,8 +3,9 @@ idle: current of all supplies awake with the trims loaded, clock running (RC8)
 * the read completes (READY at about 476 ns). With PD low and TRIM valid the read path is off and the sequencer's
 * own clock is gated, so only the clock's input buffer and the clock gate's clock pin see CLK: the clock is held low
 * from 525 ns (11 periods) to 5 us while the macro settles, then runs again. Each supply's mean current is taken
-* over the 10 whole clock periods from 5.05 to 5.55 us, and the total is the sum of their magnitudes (DR14). The sequencer is its routed
-* gate-level netlist on the kit's cell SPICE at the bench's corner; its VCC current is printed apart as i_seq_ua.
+* over the 10 whole clock periods from 5.05 to 5.55 us, and the total is the sum of their magnitudes (DR14). The
+* sequencer is its routed gate-level netlist on the kit's cell SPICE at the bench's corner; its VCC current is
+* printed apart as i_seq_ua.
 * bit_errors: TRIM bits that differ from the array's pattern (0xA55A0FF0) at 5.54 us, and 32 more if READY is low.
 .param P0=240 P1=15 P2=90 P3=165
 .param T0=240 T1=15 T2=90 T3=165
