@@ -56,10 +56,10 @@ VG1 g1 0 0
 * the drawn core with PROG_EN high, and a reference core with PROG_EN low; each supply through an ammeter
 VIPP vpps vpp1 0
 VIDD vdd vdd1 0
-xdut vpp1 vdd1 vcc vss votp h g1 pe keep_h keep_d padsw_core
+xdut vpp1 vdd1 vcc vss votp h g1 pe keep_h keep_d vdd_ok padsw_core
 VIPP0 vpps vpp0 0
 VIDD0 vdd vdd0 0
-xref vpp0 vdd0 vcc vss votp0 h0 g1 pe0 keep_h0 keep_d0 padsw_core
+xref vpp0 vdd0 vcc vss votp0 h0 g1 pe0 keep_h0 keep_d0 vdd_ok0 padsw_core
 CL votp 0 4p
 CL0 votp0 0 4p
 
@@ -76,7 +76,9 @@ xbd vcc vcc vddbd vss bd bdb keep_d lvlshift
 VIBD0 vdd vddbd0 0
 xbd0 vss vcc vddbd0 vss bd0 bdb0 keep_d lvlshift
 
-.options klu
+* Gear: the trapezoidal rule rang by a few mV in the static window and read 0.6 uA (word-line shifter) and 17 uA
+* (core shifter) where Gear reads 8 nA.
+.options klu method=gear
 .tran 20n {20u + 2*tr} 0 {tr/2000}
 .save v(vdd) v(vpps) v(h) v(keep_h) v(keep_d) v(wl) v(wlb) v(wl0) v(bd) v(bdb) v(xdut.ph) v(xdut.c1) v(vpp1)
 + i(vipp) i(vidd) i(vipp0) i(vidd0) i(viwl) i(viwl0) i(vcwl) i(vibd) i(vibd0)

@@ -44,7 +44,7 @@ VSS vss 0 0
 VIPP vpps vpp 0
 VIDD vdds vdd 0
 VICC vccs vcc 0
-xdut vpp vdd vcc vss votp h g1 pe keep_h keep_d padsw_core
+xdut vpp vdd vcc vss votp h g1 pe keep_h keep_d vdd_ok padsw_core
 CL votp 0 4p
 
 * the keeper's schematic on xdut's H
@@ -52,7 +52,7 @@ CL votp 0 4p
 VIKH h hk 0
 VIKD vdds vddk 0
 VIKC vccs vcck 0
-xk vcck vddk hk vss keep_h_xk keep_d_xk supkeep
+xk vcck vddk hk vss keep_h_xk keep_d_xk vdd_ok_xk supkeep
 IKX 0 xk.kh {ikx}
 
 * a raised word line in program mode
@@ -60,7 +60,7 @@ VIWL h hwl 0
 xwl vccs vccs hwl vss wl wlb keep_h lvlshift
 CWL wl 0 2f
 
-.options klu
+.options klu method=gear
 .tran 10n 60u 0 100n
 .save v(h) v(vdd) v(vpp) v(votp) v(keep_h) v(keep_d) v(keep_h_xk) v(wl) v(xdut.c1) v(xdut.xkeep.kh)
 + v(xk.kh) v(xk.khn) v(xk.good) i(vipp) i(vidd) i(vicc) i(vikh) i(vikd) i(vikc) i(viwl)

@@ -19,6 +19,10 @@ column_mc: read column (readpath + OTP array bench model) at the sequencer's tim
 *                   value at 330 ns (DR2's figure; the kick overshoots, see bias_settle_ns)
 *   bias_settle_ns  BIAS_EN rise to the time after which that current stays within +-10% of its value at 330 ns
 *   iref_ua         reference current of sense amplifier 0 at 330 ns
+*   iref_strobe_dev_pct  largest |Iref - Iref(330 ns)| / Iref(330 ns) of sense amplifier 0 at the four strobes, in
+*                   percent: bias_settle_ns also counts the reference's dip as each byte's sense nodes resolve (SN
+*                   through MPL's Cgd into PR and MNR's Cgd into the IREF line, a few ns after the word line), which
+*                   the strobe no longer sees
 *   false_programs  cells whose state changed (array model)
 * Trip current of each sense amplifier (RC3), after the read: from 350 ns every word line is low and a test current
 * into each bit line ramps from 0 to 12 uA in 1 us and back in 1 us. The amplifier trips where the latch's input
@@ -121,11 +125,17 @@ let outside = abs(ir0 - irfin) gt (0.1 * irfin)
 let tsh = vecmax(time * outside * (time le 330e-9))
 let biasset = tsh * 1e9
 let irua = irfin * 1e6
+let irsdev = 0
 let w = 0
 while w lt 4
   let tstr = 150e-9 + 50e-9 * w
   let tchk = tstr + 25e-9
   let tpre = tstr - 1e-9
+  meas tran irs find ir0 at=$&tpre
+  let dv = 100 * abs(irs - irfin) / irfin
+  if dv gt irsdev
+    let irsdev = dv
+  end
   let twl0 = tstr - 50e-9
   let twl = 0
   meas tran twl when v(wl$&w)=$&hth rise=1 from=$&twl0
@@ -197,6 +207,7 @@ echo "t_wl_sn_max_ns = $&twsmax"
 echo "bias_90_ns = $&bias90"
 echo "bias_settle_ns = $&biasset"
 echo "iref_ua = $&irua"
+echo "iref_strobe_dev_pct = $&irsdev"
 meas tran fpend find v(fp) at=339n
 let fprog = floor(fpend + 0.5)
 echo "false_programs = $&fprog"

@@ -10,7 +10,7 @@ VCC vcc 0 {vcc}
 VPP vpp 0 {1.5*vdd}
 VPE pe 0 pwl(0 0 100n 0 100.2n {vcc})
 VG1 g1 0 0
-xdut vpp vdd vcc 0 votp h g1 pe kh kd padsw_core
+xdut vpp vdd vcc 0 votp h g1 pe kh kd vok padsw_core
 CL votp 0 4p
 IL votp 0 pwl(0 0 1u 0 1.2u 3.2m)
 .save v(vpp) v(votp)

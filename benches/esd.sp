@@ -14,7 +14,7 @@ RVDD vdd 0 10Meg
 CVCC vcc 0 10p
 RVCC vcc 0 10Meg
 RPE pe 0 10Meg
-xdut vpp vdd vcc 0 votp h g1 pe kh kd padswitch
+xdut vpp vdd vcc 0 votp h g1 pe kh kd vok padswitch
 CL votp 0 4p
 .save v(hv) v(vpp) v(votp) v(g1) v(vdd) v(h) v(xdut.xcore.c1)
 .tran 0.2n 3u 0 2n

@@ -13,7 +13,7 @@ RVDD vdd 0 10Meg
 CVCC vcc 0 10p
 RVCC vcc 0 10Meg
 RPE pe 0 10Meg
-xdut vpp vdd vcc 0 votp h g1 pe kh kd padswitch
+xdut vpp vdd vcc 0 votp h g1 pe kh kd vok padswitch
 CL votp 0 4p
 .save v(vpp) v(h) v(g1) v(xdut.xclamp.g2) v(xdut.xclamp.x)
 + @m.xdut.xclamp.xn1a.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xclamp.xn1b.msky130_fd_pr__nfet_g5v0d10v5[id]

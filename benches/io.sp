@@ -8,7 +8,7 @@ VDD vdd 0 {vdd}
 VCC vcc 0 {vcc}
 VPE pe 0 0
 VPP vpp 0 PWL(0 0 1u 0 21u 5.4 41u 0 45u 0 45.002u 5.4 50u 5.4 50.002u 0 55u 0)
-xdut vpp vdd vcc 0 votp h g1 pe kh kd padswitch
+xdut vpp vdd vcc 0 votp h g1 pe kh kd vok padswitch
 CL votp 0 4p
 IL votp 0 200u
 .save v(vpp) v(vdd) v(votp) v(g1) v(h) @m.xdut.xclamp.xn1a.msky130_fd_pr__nfet_g5v0d10v5[id]

@@ -10,7 +10,8 @@ prog: program 0xFF into byte 1 and 0x5A into byte 2 through the cell path, VPP =
 * returned into VDD at entry and exit (shoot-through from VPP plus, at exit, the rail capacitance discharging from
 * VPP to VDD), the rail's distance from VDD after exit, the largest VOTP - BL on an unselected cell while its word
 * line is at 4 V or more in program mode (over all, and apart for the 10 nA and the 1 uA blank cells), and false programs (cells
-* that end in another state than byte 1 = 0xFF, byte 2 = 0x5A, the rest blank).
+* that end in another state than byte 1 = 0xFF, byte 2 = 0x5A, the rest blank). The thin-oxide span thin_vmax_v
+* comes from benches/thin.inc (as in wake and writeread).
 .param P0=0 P1=0 P2=0 P3=0
 .param T0=0 T1=255 T2=90 T3=0
 .param ILO=10n
@@ -73,4 +74,5 @@ echo "votp_exit_dev_mv = $&votp_exit_dev_mv"
 echo "false_programs = $&fprog"
 .endc
 .include $ROOT/benches/unsel.inc
+.include $ROOT/benches/thin.inc
 .end

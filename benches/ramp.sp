@@ -5,7 +5,7 @@ VDD vdd 0 {vdd}
 VCC vcc 0 {vcc}
 VPE pe 0 0
 VPP vpp 0 PWL(0 0 1u 0 11u 5.4 21u 5.4)
-xdut vpp vdd vcc 0 votp h g1 pe kh kd padswitch
+xdut vpp vdd vcc 0 votp h g1 pe kh kd vok padswitch
 CL votp 0 4p
 .save v(vpp) v(g1) @m.xdut.xclamp.xn1a.msky130_fd_pr__nfet_g5v0d10v5[id]
 + @m.xdut.xclamp.xn1b.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xclamp.xn1c.msky130_fd_pr__nfet_g5v0d10v5[id]

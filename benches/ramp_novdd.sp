@@ -8,7 +8,7 @@ VDD vdd 0 0
 VCC vcc 0 0
 VPE pe 0 0
 VPP vpp 0 PWL(0 0 1u 0 {1u + tramp} 5.4)
-xdut vpp vdd vcc 0 votp h g1 pe kh kd padswitch
+xdut vpp vdd vcc 0 votp h g1 pe kh kd vok padswitch
 CL votp 0 4p
 .save v(vpp) v(h) v(g1) v(xdut.xclamp.g2)
 + @m.xdut.xclamp.xn1a.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xclamp.xn1b.msky130_fd_pr__nfet_g5v0d10v5[id]

@@ -39,13 +39,13 @@ vss vss 0 0
 * with it), PD high, PROG low, no clock: without VCC its outputs are left as the real cells leave them.
 brst rst_n 0 v = (time > {tc_up + 2*tramp} && time < {tc_dn}) ? v(vcc) : 0
 bpd pd 0 v = v(vcc)
-xseq vcc vss 0 rst_n pd 0 0 0 0 0 0 0 0 0 0 0 0 q0 q1 q2 q3 q4 q5 q6 q7
+xseq vcc vss 0 rst_n pd vdd_ok 0 0 0 0 0 0 0 0 0 0 0 0 q0 q1 q2 q3 q4 q5 q6 q7
 + bias_en wlen0 wlen1 wlen2 wlen3 sae pgm0 pgm1 pgm2 pgm3 pgm4 pgm5 pgm6 pgm7 prog_en ready
 + trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 trim9 trim10 trim11 trim12 trim13 trim14 trim15
 + trim16 trim17 trim18 trim19 trim20 trim21 trim22 trim23 trim24 trim25 trim26 trim27 trim28 trim29 trim30 trim31
 + rpsw_seq
 
-xpad vpp vdd vcc vss votp h g1 prog_en keep_h keep_d padswitch
+xpad vpp vdd vcc vss votp h g1 prog_en keep_h keep_d vdd_ok padswitch
 xrp vdd vcc vss h keep_h keep_d bias_en wlen0 wlen1 wlen2 wlen3 sae prog_en
 + pgm0 pgm1 pgm2 pgm3 pgm4 pgm5 pgm6 pgm7
 + wl0 wl1 wl2 wl3 bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7
@@ -53,8 +53,11 @@ xrp vdd vcc vss h keep_h keep_d bias_en wlen0 wlen1 wlen2 wlen3 sae prog_en
 xarr votp vdd vss wl0 wl1 wl2 wl3 bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 fp otp_array
 + P0={P0} P1={P1} P2={P2} P3={P3} T0={P0} T1={P1} T2={P2} T3={P3} ILO=1u
 
-.options klu
-.tran {tramp/1000} {tstop} 0 {tramp/50}
+* KLU; Gear integration and a largest step of tramp/100: with the trapezoidal rule and tramp/50 a falling KEEP_H
+* taken in large steps gave word-line peaks that moved with the step (0.21 to 1.66 V at ff for one case as the
+* step went from 0.5 to 5 ns), not with the circuit.
+.options klu method=gear
+.tran {tramp/1000} {tstop} 0 {tramp/100}
 .save v(vdd) v(vcc) v(vpp) v(votp) v(fp) v(wl0) v(wl1) v(wl2) v(wl3)
 + @m.xpad.xclamp.xn1a.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xpad.xclamp.xn1b.msky130_fd_pr__nfet_g5v0d10v5[id]
 + @m.xpad.xclamp.xn1c.msky130_fd_pr__nfet_g5v0d10v5[id]

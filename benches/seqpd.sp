@@ -1,11 +1,11 @@
 seqpd: the sequencer's own current in power-down, clock running (DR11)
 * The routed sequencer alone (its gate-level netlist on the kit's cell SPICE at the bench's corner) on VCC through
 * a zero-volt ammeter, every input through the kit's buffer on a supply of its own at VCC's level (RC12), every
-* output loaded as in the sequencer's constraints (20 fF; SAE 88 fF, flow/rpsw_seq.sdc). A reset with PD high over
+* output loaded as in the sequencer's constraints (20 fF; SAE 64 fF, flow/rpsw_seq.sdc). A reset with PD high over
 * the clock's first high phase (every clock gate starts defined), the clock held low to 1 us while the leakage
 * settles, then power-down with the 20 MHz clock running: the clock gate must hold every register still. The
 * sequencer's mean VCC current over the 10 whole clock periods from 1.05 to 1.55 us is i_seq_ua; its budget in the
-* architecture's power-down sum is 3.6 uA. Q is held low (the sense latches hold their last bits in power-down).
+* architecture's power-down sum is 3.6 uA. Q is held low (the sense latches hold their last bits in power-down); VDD_OK is high (VDD up).
 .include $ROOT/build/flow/rpsw_seq_gl.spice
 
 vvcc vcc 0 {vcc}
@@ -19,14 +19,16 @@ vclk2 clk2 0 pulse(0 {vcc} 1000n 0.2n 0.2n 24.8n 50n)
 vrst rst_n 0 pwl(0 0 40n 0 40.2n {vcc})
 vpd pd 0 {vcc}
 vlo lo 0 0
+vok ok 0 {vcc}
 
 * input drivers: kit buf_2 (A VGND VNB VPB VPWR X) on vccd
 xdclk clk vss vss vccd vccd clk_m sky130_fd_sc_hd__buf_2
 xdrst rst_n vss vss vccd vccd rst_n_m sky130_fd_sc_hd__buf_2
 xdpd pd vss vss vccd vccd pd_m sky130_fd_sc_hd__buf_2
 xdlo lo vss vss vccd vccd lo_m sky130_fd_sc_hd__buf_2
+xdok ok vss vss vccd vccd ok_m sky130_fd_sc_hd__buf_2
 
-xseq vcc_seq vss clk_m rst_n_m pd_m lo_m lo_m lo_m lo_m lo_m lo_m lo_m lo_m lo_m lo_m lo_m lo_m
+xseq vcc_seq vss clk_m rst_n_m pd_m ok_m lo_m lo_m lo_m lo_m lo_m lo_m lo_m lo_m lo_m lo_m lo_m lo_m
 + lo_m lo_m lo_m lo_m lo_m lo_m lo_m lo_m
 + bias_en wlen0 wlen1 wlen2 wlen3 sae pgm0 pgm1 pgm2 pgm3 pgm4 pgm5 pgm6 pgm7 prog_en ready
 + trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 trim9 trim10 trim11 trim12 trim13 trim14 trim15
@@ -39,7 +41,7 @@ cw0 wlen0 0 20f
 cw1 wlen1 0 20f
 cw2 wlen2 0 20f
 cw3 wlen3 0 20f
-csae sae 0 88f
+csae sae 0 64f
 cp0 pgm0 0 20f
 cp1 pgm1 0 20f
 cp2 pgm2 0 20f

@@ -4,15 +4,11 @@ wake: power-down released to 32 bits latched and correct, whole macro
 * (the word-line shifters then switch 5.4 V from the core supply). Preset pattern 0xA55A0FF0: a 0 and a 1 on every
 * sense amplifier. Prints the largest wake time and the bit errors summed over the four wakes, and over the 16
 * strobes of the four wakes (DR1, DR2, DR13): the lowest SN of a blank bit and the highest of a programmed bit at
-* the strobe (1 ns before SAE rises), the highest SN at any time, the largest voltage across a thin-oxide device
-* (bounded by the span of VCC, VSS and the nodes that thin devices share with 5 V ones: the output A of each sense
-* latch's 5 V input inverter and the node INB of every level shifter, whose thin input inverter drives a 5 V gate
-* that faces the high side; since RC2 SN and PR meet only 5 V devices; every other thin-device node is the output
-* of a gate on VCC), the
-* smallest sense margin (|Iref - Icell| of that amplifier, as a percent of the 10 uA programmed cell current,
-* negative on the wrong side), the slowest word-line rise (VDD/2) to the last
-* time SN was on the wrong side of VCC/2, and the slowest time from PD falling to the reference current of
-* amplifier 0 reaching 90% of its value at READY.
+* the strobe (1 ns before SAE rises), the highest SN at any time, the smallest sense margin (|Iref - Icell| of
+* that amplifier, as a percent of the 10 uA programmed cell current, negative on the wrong side), the slowest
+* word-line rise (VDD/2) to the last time SN was on the wrong side of VCC/2, and the slowest time from PD falling
+* to the reference current of amplifier 0 reaching 90% of its value at READY. The thin-oxide figure thin_vmax_v comes from benches/thin.inc,
+* which prog and writeread include too.
 .param P0=240 P1=15 P2=90 P3=165
 .param T0=240 T1=15 T2=90 T3=165
 .param ILO=1u
@@ -35,12 +31,7 @@ vvpps vpp_src 0 pwl(0 0 1600n 0 1700n 5.4)
 .save v(ready) v(fp) v(vcc_half) v(votp) v(vdd) v(xdut.sae) v(wl0) v(wl1) v(wl2) v(wl3) v(pd) v(xdut.bias_en)
 + v(xdut.xrp.xcol.sn0) v(xdut.xrp.xcol.sn1) v(xdut.xrp.xcol.sn2) v(xdut.xrp.xcol.sn3)
 + v(xdut.xrp.xcol.sn4) v(xdut.xrp.xcol.sn5) v(xdut.xrp.xcol.sn6) v(xdut.xrp.xcol.sn7)
-+ v(xdut.xrp.xcol.xsl0.a) v(xdut.xrp.xcol.xsl1.a) v(xdut.xrp.xcol.xsl2.a) v(xdut.xrp.xcol.xsl3.a)
-+ v(xdut.xrp.xcol.xsl4.a) v(xdut.xrp.xcol.xsl5.a) v(xdut.xrp.xcol.xsl6.a) v(xdut.xrp.xcol.xsl7.a) v(vcc)
-+ v(xdut.xrp.xlsb.inb) v(xdut.xrp.xlsm.inb) v(xdut.xpad.xcore.xls_inb)
-+ v(xdut.xrp.xlsw0.inb) v(xdut.xrp.xlsw1.inb) v(xdut.xrp.xlsw2.inb) v(xdut.xrp.xlsw3.inb)
-+ v(xdut.xrp.xlsp0.inb) v(xdut.xrp.xlsp1.inb) v(xdut.xrp.xlsp2.inb) v(xdut.xrp.xlsp3.inb)
-+ v(xdut.xrp.xlsp4.inb) v(xdut.xrp.xlsp5.inb) v(xdut.xrp.xlsp6.inb) v(xdut.xrp.xlsp7.inb)
++ v(vcc)
 + i(vb0) i(vb1) i(vb2) i(vb3) i(vb4) i(vb5) i(vb6) i(vb7)
 + @m.xdut.xrp.xcol.xsa0.xmnr.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xrp.xcol.xsa1.xmnr.msky130_fd_pr__nfet_g5v0d10v5[id]
 + @m.xdut.xrp.xcol.xsa2.xmnr.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xrp.xcol.xsa3.xmnr.msky130_fd_pr__nfet_g5v0d10v5[id]
@@ -80,21 +71,6 @@ let snall = snall * (snall ge v(xdut.xrp.xcol.sn5)) + v(xdut.xrp.xcol.sn5) * (sn
 let snall = snall * (snall ge v(xdut.xrp.xcol.sn6)) + v(xdut.xrp.xcol.sn6) * (snall lt v(xdut.xrp.xcol.sn6))
 let snall = snall * (snall ge v(xdut.xrp.xcol.sn7)) + v(xdut.xrp.xcol.sn7) * (snall lt v(xdut.xrp.xcol.sn7))
 let snmax = vecmax(snall)
-* span of the thin-oxide devices' nodes: VCC, VSS, each latch's A and each level shifter's INB
-* (the pad-switch core is its extracted, flat netlist, where the PROG_EN shifter's INB is the net xls_inb)
-let thinhi = vecmax(v(vcc))
-let thinlo = 0
-foreach node xrp.xcol.xsl0.a xrp.xcol.xsl1.a xrp.xcol.xsl2.a xrp.xcol.xsl3.a xrp.xcol.xsl4.a xrp.xcol.xsl5.a xrp.xcol.xsl6.a xrp.xcol.xsl7.a xrp.xlsb.inb xrp.xlsm.inb xpad.xcore.xls_inb xrp.xlsw0.inb xrp.xlsw1.inb xrp.xlsw2.inb xrp.xlsw3.inb xrp.xlsp0.inb xrp.xlsp1.inb xrp.xlsp2.inb xrp.xlsp3.inb xrp.xlsp4.inb xrp.xlsp5.inb xrp.xlsp6.inb xrp.xlsp7.inb
-  let nmax = vecmax(v(xdut.$node))
-  let nmin = vecmin(v(xdut.$node))
-  if nmax gt thinhi
-    let thinhi = nmax
-  end
-  if nmin lt thinlo
-    let thinlo = nmin
-  end
-end
-let thinv = thinhi - thinlo
 foreach tpd 203e-9 1048e-9 1803e-9 2548e-9
   let seg = seg + 1
   meas tran tready when v(ready)=$&vth rise=1 from=$tpd
@@ -179,7 +155,6 @@ echo "false_programs = $&fprog"
 echo "sn_high_min_v = $&snhmin"
 echo "sn_low_max_v = $&snlmax"
 echo "sn_max_v = $&snmax"
-echo "thin_vmax_v = $&thinv"
 echo "margin_min_pct = $&mmin"
 echo "t_wl_sn_max_ns = $&twsmax"
 echo "bias_90_ns = $&b90max"
@@ -207,4 +182,5 @@ set wr_singlescale
 set wr_vecnames
 wrdata wake_wave.txt w_pd w_bias_en w_iref0 w_wl0 w_wl1 w_wl2 w_wl3 w_sae w_sn0 w_sn4 w_ready
 .endc
+.include $ROOT/benches/thin.inc
 .end

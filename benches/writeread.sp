@@ -6,6 +6,7 @@ writeread: read a blank array, program the pattern byte by byte, wake without re
 * still high when the second wake starts), votp_exit_dev_mv, false_programs, and the largest VOTP - BL on an
 * unselected cell (a zero bit of the byte being written) while its word line is at 4 V or more (benches/unsel.inc,
 * RC1). Blank cells on the odd bit lines read at 10 nA (ILO, a blank cell's low end), on the even ones at 1 uA.
+* The thin-oxide span thin_vmax_v comes from benches/thin.inc (as in wake and prog).
 .param P0=0 P1=0 P2=0 P3=0
 .param T0=240 T1=15 T2=90 T3=165
 .param ILO=10n
@@ -83,4 +84,5 @@ echo "false_programs = $&fprog"
 let pat = 2774142960
 .endc
 .include $ROOT/benches/unsel.inc
+.include $ROOT/benches/thin.inc
 .end

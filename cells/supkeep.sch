@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {supkeep: static supply keeper, KEEP high while VCC below about 1.2 V or VDD below about 2 V} 0 -1200 0 0 0.35 0.35 {}
+T {supkeep: static supply keeper, KEEP high while VCC below about 1.2 V or VDD below 2.0 to 2.9 V (hot to cold)} 0 -1200 0 0 0.35 0.35 {}
 C {iopin.sym} 0 -950 0 1 {name=p1 lab=VCC}
 C {iopin.sym} 0 -1000 0 1 {name=p2 lab=VDD}
 C {iopin.sym} 3500 -1060 0 1 {name=p3 lab=H}
@@ -121,8 +121,8 @@ C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1300 -950 0 0 {name=PB1 W=0.42 L=20 nf=1 mul
 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0}
 N 1320 -1000 1320 -980 {lab=VDD}
 N 1320 -950 1440 -950 {lab=VDD}
-T {PB1..PB8 0.42/20 in series: weak load of the
-VDD detector, under 0.25 uA} 1460 -985 0 0 0.2 0.2 {}
+T {PB1..PB8 0.42/20 in series, gate VSS: current
+reference of the VDD detector, about 0.1 uA} 1460 -985 0 0 0.2 0.2 {}
 N 1320 -920 1320 -910 {lab=pb1}
 N 1320 -910 1320 -900 {lab=pb1}
 C {lab_pin.sym} 1320 -910 0 1 {name=l10 lab=pb1}
@@ -191,27 +191,71 @@ N 1280 -390 1200 -390 {lab=VSS}
 N 1200 -390 1200 0 {lab=VSS}
 N 1320 -360 1320 -350 {lab=VB}
 N 1320 -350 1320 -340 {lab=VB}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1300 -310 0 0 {name=NB W=1 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
-ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0}
-N 1280 -310 1250 -310 {lab=VDD}
-C {lab_pin.sym} 1250 -310 0 0 {name=l17 lab=VDD}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1300 -310 0 0 {name=NB W=0.46 L=20 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+ad=0.1334 as=0.1334 pd=1.5 ps=1.5 nrd=0.630435 nrs=0.630435 sa=0 sb=0 sd=0}
+N 1280 -310 1250 -310 {lab=nd}
+C {lab_pin.sym} 1250 -310 0 0 {name=l17 lab=nd}
 N 1320 -310 1440 -310 {lab=VSS}
 N 1440 -310 1440 -210 {lab=VSS}
 N 1440 -210 1440 0 {lab=VSS}
-T {NB 1/1: VB low once VDD is above 2 Vth} 1460 -320 0 0 0.2 0.2 {}
-N 1320 -280 1320 -260 {lab=nb}
-N 1320 -260 1320 -240 {lab=nb}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1300 -210 0 0 {name=NBD W=1 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
-ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0}
-N 1280 -210 1260 -210 {lab=nb}
-N 1260 -210 1260 -260 {lab=nb}
-N 1260 -260 1320 -260 {lab=nb}
-C {lab_pin.sym} 1260 -260 0 0 {name=l18 lab=nb}
-N 1320 -180 1320 0 {lab=VSS}
-N 1320 -210 1440 -210 {lab=VSS}
-T {NBD 1/1 diode: second Vth of the VDD threshold} 1460 -220 0 0 0.2 0.2 {}
+T {NB 0.46/20: 2.2:1 mirror of NBD1-NBD2, pulls VB to VSS
+once the stack carries about half PB's current;
+W sets the release (0.42: 3.0 V at ss -40 C)} 1460 -330 0 0 0.2 0.2 {}
+N 1320 -280 1320 0 {lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1040 -640 0 0 {name=PD1 W=0.42 L=20 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0}
+N 1060 -1000 1060 -670 {lab=VDD}
+N 1060 -640 1140 -640 {lab=VDD}
+N 1060 -610 1060 -600 {lab=pd1}
+N 1060 -600 1060 -590 {lab=pd1}
+C {lab_pin.sym} 1060 -600 0 1 {name=l40 lab=pd1}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1040 -560 0 0 {name=PD2 W=0.42 L=20 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0}
+N 1060 -560 1140 -560 {lab=VDD}
+N 1140 -560 1140 -640 {lab=VDD}
+N 1140 -640 1140 -1000 {lab=VDD}
+N 1020 -640 1020 -560 {lab=nd}
+N 1020 -560 1020 -480 {lab=nd}
+N 1020 -480 1060 -480 {lab=nd}
+N 1060 -530 1060 -480 {lab=nd}
+N 1060 -480 1060 -400 {lab=nd}
+N 1060 -400 1060 -360 {lab=nd}
+C {lab_pin.sym} 1060 -400 0 1 {name=l18 lab=nd}
+T {PD1, PD2
+0.42/20 each:
+0.42/40 diode} 900 -740 0 0 0.2 0.2 {}
+T {VDD detector: PD1-PD2 (PMOS diode) over NBD1-NBD2 (NMOS diode) conduct once VDD passes
+|Vgs,p| + Vgs,n at PB's current, so fast N with slow P (sf) and slow N with fast P (fs)
+cancel; NB mirrors NBD1-NBD2 against PB. Release 2.0 V (125 C) to 2.9 V (-40 C), 0.05 to 0.3 uA} 1000 -1130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1040 -330 0 0 {name=NBD1 W=0.42 L=20 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0}
+N 1060 -300 1060 -290 {lab=nbd1}
+N 1060 -290 1060 -280 {lab=nbd1}
+C {lab_pin.sym} 1060 -290 0 1 {name=l41 lab=nbd1}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1040 -250 0 0 {name=NBD2 W=0.42 L=20 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0}
+N 1020 -250 1020 -330 {lab=nd}
+N 1020 -330 1020 -400 {lab=nd}
+N 1020 -400 1060 -400 {lab=nd}
+N 1060 -220 1060 0 {lab=VSS}
+N 1060 -330 1140 -330 {lab=VSS}
+N 1060 -250 1140 -250 {lab=VSS}
+N 1140 -330 1140 -250 {lab=VSS}
+N 1140 -250 1140 0 {lab=VSS}
+T {NBD1, NBD2
+0.42/20 each:
+0.42/40 diode,
+NB's master;
+long: half the
+stack current} 900 -200 0 0 0.2 0.2 {}
 N 1320 -350 1600 -350 {lab=VB}
-N 1600 -350 1880 -350 {lab=VB}
+N 1600 -350 1700 -350 {lab=VB}
+N 1700 -350 1880 -350 {lab=VB}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 -420 0 0 {name=CVB model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+N 1700 -450 1700 -470 {lab=VDD}
+C {lab_pin.sym} 1700 -470 0 1 {name=l89 lab=VDD}
+N 1700 -390 1700 -350 {lab=VB}
+T {CVB 5x5 MIM (50 fF): VB follows a fast VDD ramp, so KEEP_D holds until NB pulls VB down} 1720 -520 0 0 0.2 0.2 {}
 C {lab_wire.sym} 1600 -350 0 0 {name=l19 lab=VB}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1900 -450 0 0 {name=PIB W=0.42 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0}
@@ -364,14 +408,26 @@ with H on a fast VPP edge, so the latch
 powers up in keep} 4420 -780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4680 -880 0 0 {name=PK W=0.42 L=20 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0}
-N 4700 -1060 4700 -910 {lab=H}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4680 -960 0 0 {name=PKD W=0.42 L=20 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0}
+N 4700 -1060 4700 -990 {lab=H}
+N 4700 -960 4820 -960 {lab=H}
+N 4660 -960 4660 -920 {lab=pkd}
+N 4660 -920 4700 -920 {lab=pkd}
+N 4700 -930 4700 -920 {lab=pkd}
+N 4700 -920 4700 -910 {lab=pkd}
+C {lab_pin.sym} 4660 -920 0 0 {name=l39 lab=pkd}
+T {PKD 0.42/20 diode: PK's source one |Vtp|
+under H, so in program mode (H - VDD 2.4 V)
+PK is near off} 4840 -1010 0 0 0.2 0.2 {}
 N 4700 -850 4700 -800 {lab=KH}
 N 4660 -880 4630 -880 {lab=VDD}
 C {lab_pin.sym} 4630 -880 0 0 {name=l33 lab=VDD}
 N 4700 -880 4820 -880 {lab=H}
-N 4820 -880 4820 -1060 {lab=H}
-T {PK 0.42/20: holds KH high while VDD is
-absent; off at VPP = VDD} 4640 -780 0 0 0.2 0.2 {}
+N 4820 -880 4820 -960 {lab=H}
+N 4820 -960 4820 -1060 {lab=H}
+T {PK 0.42/20: holds KH high (H less one |Vtp|)
+while VDD is absent; off at VPP = VDD} 4640 -780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 5000 -880 0 0 {name=PO1 W=0.42 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0}
 N 5020 -1060 5020 -910 {lab=H}
@@ -430,3 +486,86 @@ T {PKS 4/0.5: in series, cut by KHN = H whenever
 both supplies are good, so no static current} 6210 -840 0 0 0.2 0.2 {}
 N 6070 -790 6070 -780 {lab=KEEP_H}
 N 6070 -780 6560 -780 {lab=KEEP_H}
+T {VDD_OK = GOOD and KHN (KEEP_H released) in the core domain: a NAND (PV1, PV3, NV1, NV3) and an inverter on VCC,
+5 V gates (GOOD swings to VDD, KHN to H). Low whenever VDD or VCC is absent or KEEP_H still holds the word lines,
+so the sequencer's read waits for both keeper outputs} 4640 -600 0 0 0.2 0.2 {}
+C {opin.sym} 5500 -340 0 0 {name=p7 lab=VDD_OK}
+C {lab_pin.sym} 4840 -340 0 0 {name=l90 lab=GOOD}
+N 4840 -340 4880 -340 {lab=GOOD}
+N 4880 -420 4880 -340 {lab=GOOD}
+N 4880 -340 4880 -260 {lab=GOOD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4900 -420 0 0 {name=PV1 W=0.42 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0}
+T {PV1 0.42/1: off with GOOD at VDD} 4940 -470 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4740 -420 0 0 {name=PV3 W=0.42 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0}
+T {PV3 0.42/1} 4640 -480 0 0 0.2 0.2 {}
+C {lab_pin.sym} 4720 -420 0 0 {name=l80 lab=KHN}
+C {lab_pin.sym} 4760 -470 0 1 {name=l79 lab=VCC}
+N 4760 -470 4760 -450 {lab=VCC}
+N 4760 -420 4800 -420 {lab=VCC}
+C {lab_pin.sym} 4800 -420 0 1 {name=l78 lab=VCC}
+N 4760 -390 4760 -370 {lab=GBC}
+N 4760 -370 4920 -370 {lab=GBC}
+C {lab_pin.sym} 4920 -470 0 1 {name=l91 lab=VCC}
+N 4920 -470 4920 -450 {lab=VCC}
+N 4920 -420 5000 -420 {lab=VCC}
+C {lab_pin.sym} 5000 -420 0 1 {name=l92 lab=VCC}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4900 -260 0 0 {name=NV1 W=0.42 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0}
+T {NV1 0.42/1} 4940 -220 0 0 0.2 0.2 {}
+N 4920 -230 4920 -190 {lab=nv1s}
+C {lab_wire.sym} 4920 -210 0 0 {name=l77 lab=nv1s}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4900 -160 0 0 {name=NV3 W=0.42 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0}
+T {NV3 0.42/1} 4940 -120 0 0 0.2 0.2 {}
+N 4920 -130 4920 -100 {lab=VSS}
+C {lab_pin.sym} 4920 -100 0 1 {name=l93 lab=VSS}
+N 4920 -160 5000 -160 {lab=VSS}
+C {lab_pin.sym} 5000 -160 0 1 {name=l82 lab=VSS}
+C {lab_pin.sym} 4840 -160 0 0 {name=l81 lab=KHN}
+N 4840 -160 4880 -160 {lab=KHN}
+N 4920 -260 5000 -260 {lab=VSS}
+C {lab_pin.sym} 5000 -260 0 1 {name=l94 lab=VSS}
+N 4920 -390 4920 -370 {lab=GBC}
+N 4920 -370 4920 -340 {lab=GBC}
+N 4920 -340 4920 -290 {lab=GBC}
+N 4920 -340 5120 -340 {lab=GBC}
+N 5120 -340 5280 -340 {lab=GBC}
+C {lab_wire.sym} 5020 -340 0 0 {name=l95 lab=GBC}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 5100 -440 0 0 {name=PF W=0.42 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 5080 -440 0 0 {name=l88 lab=VDD_OK}
+C {lab_pin.sym} 5120 -470 0 1 {name=l87 lab=VCC}
+N 5120 -440 5180 -440 {lab=VCC}
+C {lab_pin.sym} 5180 -440 0 1 {name=l86 lab=VCC}
+N 5120 -410 5120 -340 {lab=GBC}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 5100 -240 0 0 {name=NF W=0.42 L=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 5080 -240 0 0 {name=l85 lab=VDD_OK}
+N 5120 -270 5120 -340 {lab=GBC}
+C {lab_pin.sym} 5120 -210 0 1 {name=l84 lab=VSS}
+N 5120 -240 5180 -240 {lab=VSS}
+C {lab_pin.sym} 5180 -240 0 1 {name=l83 lab=VSS}
+T {PF, NF 0.42/4: weak feedback from VDD_OK to GBC (a Schmitt pair with the NAND),
+so VDD_OK switches at once
+however slowly GOOD moves} 5220 -150 0 0 0.2 0.2 {}
+N 5280 -420 5280 -340 {lab=GBC}
+N 5280 -340 5280 -260 {lab=GBC}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 5300 -420 0 0 {name=PV2 W=0.84 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345238 nrs=0.345238 sa=0 sb=0 sd=0}
+T {PV2 0.84/0.5: drives the sequencer's input} 5340 -470 0 0 0.2 0.2 {}
+C {lab_pin.sym} 5320 -470 0 1 {name=l96 lab=VCC}
+N 5320 -470 5320 -450 {lab=VCC}
+N 5320 -420 5400 -420 {lab=VCC}
+C {lab_pin.sym} 5400 -420 0 1 {name=l97 lab=VCC}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 5300 -260 0 0 {name=NV2 W=0.42 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0}
+T {NV2 0.42/0.5} 5340 -220 0 0 0.2 0.2 {}
+N 5320 -230 5320 -190 {lab=VSS}
+C {lab_pin.sym} 5320 -190 0 1 {name=l98 lab=VSS}
+N 5320 -260 5400 -260 {lab=VSS}
+C {lab_pin.sym} 5400 -260 0 1 {name=l99 lab=VSS}
+N 5320 -390 5320 -340 {lab=VDD_OK}
+N 5320 -340 5320 -290 {lab=VDD_OK}
+N 5320 -340 5500 -340 {lab=VDD_OK}

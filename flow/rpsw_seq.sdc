@@ -14,11 +14,11 @@ set_clock_uncertainty -hold 0.05 [get_clocks clk]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 
 # Loads: an output drives one level-shifter input or one trim consumer of the chip, with its wire (20 fF). SAE
-# drives the eight sense latches' SAE inputs along the column: 67.9 fF, the most of the five corners (ff; 58.7 fF
-# at ss) by the record bench chk_sae_load (run SL1), and 20 fF of wire (150 um of met1 across the read path at the
+# drives the eight sense latches' SAE inputs along the column: 43.3 fF, the most of the five corners (ff; 36.8 fF
+# at ss) by the record bench chk_sae_load (run SL2, the all-5 V latch), and 20 fF of wire (150 um of met1 across the read path at the
 # kit's 25.78 aF/um2 and 40.57 aF/um a side to substrate, and one neighbour at minimum spacing, 44 aF/um).
 set_load 0.020 [all_outputs]
-set_load 0.088 [get_ports SAE]
+set_load 0.064 [get_ports SAE]
 
 # Synchronous program inputs (PA, PDIN, PWE): launched by the chip's core logic on the same CLK edge that samples
 # them. They settle at most 20 ns after the edge (two fifths of the period), and may change right at the edge (a
@@ -33,11 +33,12 @@ set_input_delay -clock clk -min 0.0 $sync_in
 set_input_delay -clock clk -max 15.0 [get_ports {Q[*]}]
 set_input_delay -clock clk -min 0.5 [get_ports {Q[*]}]
 
-# Asynchronous inputs: RST_N (reset of every register), PD and PROG (synchronised inside; PD also gates BIAS_EN
-# and the clock gate's request directly). They may change at any instant and have no clock relation: each path
+# Asynchronous inputs: RST_N (reset of every register), PD, VDD_OK and PROG (synchronised inside; PD and VDD_OK
+# also gate BIAS_EN and the clock gate's request directly, and VDD_OK comes from the supply keeper, which follows
+# VDD). They may change at any instant and have no clock relation: each path
 # from them is only bounded, 5 ns from the pin to a register, a latch or an output (a tenth of the period; the
 # bias starts as PD falls, DR2), with the clock's tree left out of the bound, and has no hold check.
-set async_in [get_ports {RST_N PD PROG}]
+set async_in [get_ports {RST_N PD VDD_OK PROG}]
 set_input_delay -clock clk 0.0 $async_in
 set seq_in [concat [all_registers -data_pins] [all_registers -async_pins]]
 # exception: asynchronous inputs are bounded in delay only (no clock relation)

@@ -5,11 +5,14 @@
 #     ../../layout/padsw_core.tcl < /dev/null          -> padsw_core.gds (the core, flattened: see the end)
 # Floorplan, 149.4 x 100 um: the pass pair P1/P2 and the well selector P5/P6 in one H n-well with a double guard
 # ring at the west edge, which faces the VPP pad, their p+ sources on the VPP bus; the pull-up P10 with the rail
-# capacitor CR and the holding capacitor CH at the east (VOTP) edge; the keeper above the pass group and the
-# PROG_EN shifter above the pull-up. Between them a channel of met3 tracks (vertical) and met2 lanes
-# (horizontal). Each cross-coupled pair (P5/P6, P7/P8, N4/N5, the keeper's PC1/PC2, the pull-up's NAND pair) is
-# mirror-symmetric in one orientation. The program path VPP-P1-M-P2-VOTP runs on met2 straps of 3 x 2.6 um
-# (VPP and VOTP) and 2 x 2.6 um (M) across the fingers, 7.8 um of met2 for 3.2 mA, and 6.5 um on to the rail.
+# capacitor CR and the holding capacitor CH at the east (VOTP) edge; the keeper above the pass group (its VDD
+# detector and VDD_OK stage at its east end, up to the channel) and the PROG_EN shifter above the pull-up.
+# Between them a channel of met3 tracks (vertical) and met2 lanes (horizontal); the keeper's and the shifter's
+# ports run on met2 lanes to the west edge (VDD VSS VCC KEEP_D VDD_OK) or on met3 to the top edge. Each
+# cross-coupled pair (P5/P6, P7/P8, N4/N5, the keeper's PC1/PC2, the pull-up's NAND pair) is mirror-symmetric in
+# one orientation (P7 and P8 differ in size: their drains are mirrored). The program path VPP-P1-M-P2-VOTP runs
+# on met2 straps of 3 x 2.6 um (VPP and VOTP) and 2 x 2.6 um (M) across the fingers, 7.8 um of met2 for 3.2 mA,
+# and 6.5 um on to the rail.
 # Sections: drawing helpers; the pass group; the PROG_EN shifter; the keeper; the pull-up; the top cell.
 
 # ---- drawing helpers (microns) ----
@@ -164,38 +167,35 @@ proc draw_pass {} {
 }
 
 # ======== the PROG_EN shifter (leaf lvlshift) ========
-# lvlshift: PROG_EN level shifter of the pad switch (leaf lvlshift, ports IN VCC VHI VSS OUT OUTB KEEP).
-# Floor plan, left to right: thin 1.8 V inverter P9/N6 in its own VCC nwell; 5 V pull-downs N4 | N5 | NK
-# on one VSS ptap strip; cross-coupled P7 | P8 in the VHI nwell above N4 | N5. N4/N5 and P7/P8 are mirrored
-# about x = 6.37 (same gate direction). Routing: m1 gate bars, m2 verticals; channel between the nfets and
-# the pfets carries INB (m1, y 7.3) and the two cross-coupling lines (m1, y 7.8 and 8.3).
-# Pins: IN VCC VSS KEEP on the bottom edge, OUTB VHI OUT on the top edge (all met2, 1 x 1.2 um at the bottom, 1 x 1 um at the top).
-# Outline 0 -0.2 12.4 12.1, generated HVI included.
+# lvlshift: PROG_EN level shifter of the pad switch (leaf lvlshift, ports IN VCC VHI VSS OUT OUTB KEEP), every
+# device 5 V. Floor plan, left to right on one nfet row over a VSS p-tap strip: the input inverter N6 with P9 above
+# it in its own VCC n-well | the KEEP inverter NI with PI above it | NS | N4 | N5 | NK | NH. N4/N5 are mirrored
+# about x = 12.39 (same gate direction), with NS on N4's outer side and NK on N5's, so each of the pair has a
+# 5 V nfet 0.5 um away on its outer side; P7 | P8 sit in the VHI n-well with their drains over N4's and N5's middle
+# columns, mirrored about the same axis. Routing: m1 gate jogs, m2 verticals; three m2 lanes under the row feed
+# the gates from below (KEEP y 1.2, IN 1.7, KB 2.2); the channel between the nfets and the pfets carries INB (m1,
+# y 8.8), OUTB to P8 and NH (9.3) and OUT to P7 (9.8).
+# Pins: VCC IN KEEP VSS on the bottom edge, OUTB VHI OUT on the top edge (all met2, 1 um wide).
+# Outline 0 -0.2 19.8 13.6.
 
-# thin 01v8 device from Magic's generator, no guard ring, lower left at x y (geometry probed from GDS):
-# fills ::D(NAME,cols) (x of source/drain met1 columns), ::D(NAME,ym) (column mid-height),
-# ::D(NAME,gc) (x of the gate pads, 0.29 wide), ::D(NAME,gb) ::D(NAME,gt) (y of bottom/top gate pads).
-proc shift_dev {name type w x y} {
-  set g [magic::gencell_makecell sky130::sky130_fd_pr__$type w $w l 0.15 nf 1 guard 0]
-  box values ${x}um ${y}um ${x}um ${y}um
-  getcell $g
-  identify $name
-  switch $type {
-    pfet_01v8 { set c0 0.325; set dy 0.5;  set gy 0.18;  set hh [expr {$w+1.0}] }
-    nfet_01v8 { set c0 0.145; set dy 0.44; set gy 0.165; set hh [expr {$w+0.88}] }
-  }
-  set ::D($name,cols) [list [expr {$x+$c0}] [expr {$x+$c0+0.44}]]
-  set ::D($name,gc) [expr {$x+$c0+0.22}]
-  set ::D($name,ym) [expr {$y+$dy+$w/2.0}]
-  set ::D($name,gb) [expr {$y+$gy}]
-  set ::D($name,gt) [expr {$y+$hh-$gy}]
-}
-# thin taps (lib.tcl's ntap/ptap are the 5 V ones)
-proc shift_ptap {x1 y1 x2 y2} { tap psubdiff psubdiffcont $x1 $y1 $x2 $y2 }
-proc shift_ntap {x1 y1 x2 y2} { tap nsubdiff nsubdiffcont $x1 $y1 $x2 $y2 }
-# m1 bar of half-width 0.115 (horizontal hb, vertical vb)
+# pad centre x of a single-finger device, column mid-height
+proc sh_gx {n} { expr {([lindex $::D($n,cols) 0]+[lindex $::D($n,cols) 1])/2.0} }
+proc sh_cy {n} { expr {($::D($n,y1)+$::D($n,y2))/2.0} }
+# m1 bar of half-width 0.115 (horizontal hb, vertical vb), met2 strap of half-width 0.16 (vertical, horizontal)
 proc shift_hb {x1 x2 y} { bx m1 $x1 [expr {$y-0.115}] $x2 [expr {$y+0.115}] }
 proc shift_vb {x y1 y2} { bx m1 [expr {$x-0.145}] $y1 [expr {$x+0.145}] $y2 }
+proc sh_m2v {x y1 y2} { bx m2 [expr {$x-0.16}] $y1 [expr {$x+0.16}] $y2 }
+proc sh_m2h {y x1 x2} { bx m2 $x1 [expr {$y-0.16}] $x2 [expr {$y+0.16}] }
+# m1 from column k of device n (moved 0.1 um outward, clear of the gate pads) down to y (taps below)
+proc sh_drop {n k y} {
+  set c [expr {[lindex $::D($n,cols) $k] + ($k == 0 ? -0.1 : 0.1)}]
+  bx m1 [expr {$c-0.115}] $y [expr {$c+0.115}] $::D($n,y2)
+}
+# gate bar across both pads of a two-finger device at row y (gb or gt)
+proc sh_bar {n y} {
+  lassign $::D($n,cols) s1 d s2
+  bx m1 [expr {$s1+0.165}] [expr {$y-0.115}] [expr {$s2-0.165}] [expr {$y+0.115}]
+}
 proc shift_pin {name x1 y1 x2 y2} {
   bx m2 $x1 $y1 $x2 $y2
   box values ${x1}um ${y1}um ${x2}um ${y2}um; label $name c m2; port make
@@ -203,87 +203,103 @@ proc shift_pin {name x1 y1 x2 y2} {
 
 proc draw_shift {} {
   load padsw_core_shift
-  set Y 1.1;  set Py 8.7                 ;# 5 V nfet row, 5 V pfet row
-  set yA 0.99                            ;# IN / KEEP via row: via top meets the gate bars (no notch)
-  set yS 2.1; set yD 5.9                 ;# VSS bus, drain vias on the nfets
-  set yB 7.3; set yC2 7.8; set yC1 8.3   ;# INB line, OUTB->P8 gate, OUT->P7 gate
-  set top 12.1
+  set Y 2.6; set Py 10.2; set Y9 7.0     ;# nfet row, VHI pfet row, P9 (VCC well)
+  set yK 1.2; set yI 1.7; set yKB 2.2    ;# m2 lanes under the row: KEEP, IN, KB
+  set yS 3.5; set yO 4.4; set yN 4.6     ;# m2 straps in the row: VSS bus, OUT, N4D
+  set yB 8.8; set yC2 9.3; set yC1 9.8   ;# channel (m1): INB, OUTB -> P8 and NH, OUT -> P7
+  set yT 12.8                            ;# VCC and VHI tap row
+  set top 13.6
 
-  # ---- thin 1.8 V inverter IN -> INB (VCC domain), outside the 5 V marker ----
-  shift_dev N6 nfet_01v8 1 1.38 $Y       ;# N6 W=1: inverter pull-down, only drives N5's gate
-  shift_dev P9 pfet_01v8 2 1.2 3.2       ;# P9 W=2: inverter pull-up, ~2x N6 for a mid-rail trip
-  bx nwell 0.1 3.1 2.29 6.2              ;# VCC nwell: P9 and its tap, >2 um from the VHI nwell
-  shift_ntap 0.3 3.5 0.9 5.9             ;# VCC body tap
-  shift_ptap 0.3 0 0.9 2.6               ;# thin VSS taps beside and under N6
-  shift_ptap 0 0 2.6 0.6
-  lassign $::D(N6,cols) n6s n6d
-  lassign $::D(P9,cols) p9s p9d
-  bx m1 0.8 1.9 $n6s 2.2                 ;# N6 source to the VSS tap
-  bx m1 0.8 4.55 $p9s 4.85               ;# P9 source to the VCC tap
-  set gc $::D(N6,gc)
-  bx m1 [expr {$gc-0.145}] [expr {$::D(N6,gt)-0.115}] [expr {$gc+0.145}] [expr {$::D(P9,gb)+0.115}] ;# common gate
-  shift_vb $gc $yA $::D(N6,gb); v1 $gc $yA                 ;# IN into the inverter from below
-  bx m1 [expr {$gc-0.2}] [expr {$::D(P9,gt)-0.115}] [expr {$gc+0.2}] [expr {$::D(P9,gt)+0.115}] ;# P9's unused top pad to met1 min area
-  v1 $n6d $::D(N6,ym); v1 $p9d $::D(P9,ym); v1 $n6d $yB   ;# INB drains, up to the INB line
-  bx m2 [expr {$n6d-0.16}] $::D(N6,ym) [expr {$n6d+0.16}] $yB
+  # ---- devices ----
+  dev N6 nfet_g5v0d10v5 2 0.5 1 1.6 $Y      ;# N6 2/0.5: input inverter pull-down, only drives N5's gate
+  dev P9 pfet_g5v0d10v5 4 0.5 1 1.42 $Y9    ;# P9 4/0.5: its pull-up on VCC, 2x N6 (5 V: 0.4 V over Vt at ss)
+  dev NI nfet_g5v0d10v5 0.42 1 1 5.65 $Y    ;# NI 0.42/1: KB = not KEEP, long so a slow KEEP edge draws little
+  dev PI pfet_g5v0d10v5 0.42 1 1 5.47 $Py   ;# PI 0.42/1: its pull-up on VHI
+  dev NS nfet_g5v0d10v5 5 0.5 2 7.65 $Y     ;# NS 10/0.5 (2x5): KB cuts N4 off while KEEP is high; beside N4
+  dev N4 nfet_g5v0d10v5 5 0.5 2 10.02 $Y    ;# N4 10/0.5 (2x5): pulls OUTB low (through NS) against P7
+  dev N5 nfet_g5v0d10v5 5 0.5 2 12.89 $Y    ;# N5 10/0.5 (2x5): pulls OUT low against P8, mirror of N4
+  dev NK nfet_g5v0d10v5 2 0.5 1 15.26 $Y    ;# NK 2/0.5: KEEP pulls OUT low, small gate (little KEEP coupling)
+  dev NH nfet_g5v0d10v5 1 0.5 1 16.84 $Y    ;# NH 1/0.5: OUTB high holds OUT low
+  dev P7 pfet_g5v0d10v5 0.42 0.5 1 9.84 $Py ;# P7 0.42/0.5: weak load on OUTB (N4 wins), small gate on OUT
+  dev P8 pfet_g5v0d10v5 1 1 1 13.5 $Py      ;# P8 1/1: pull-up on OUT, its drain mirrors P7's about x 12.39
+  lassign $::D(N6,cols) n6s n6d;  lassign $::D(NI,cols) nis kb
+  lassign $::D(NS,cols) s0 ob s2; lassign $::D(N4,cols) a0 n4d a2; lassign $::D(N5,cols) b0 out b2
+  lassign $::D(NK,cols) nks nkd;  lassign $::D(NH,cols) nhd nhs
+  lassign $::D(P7,cols) p7s xL;   lassign $::D(P8,cols) xR p8s
 
-  # ---- 5 V pull-downs on the VSS strip ----
-  dev N4 nfet_g5v0d10v5 5 0.5 2 4.0 $Y   ;# N4 W=10 (2x5) L=0.5: pulls OUTB low against P7
-  dev N5 nfet_g5v0d10v5 5 0.5 2 6.87 $Y  ;# N5 W=10 (2x5) L=0.5: pulls OUT low against P8, mirror of N4
-  dev NK nfet_g5v0d10v5 5 0.5 2 9.94 $Y  ;# NK W=10 (2x5) L=0.5: keeper pull-down on OUT (KEEP)
-  ptap 3.3 0 12.2 0.6                    ;# 5 V VSS tap strip under the nfets
-  bx m1 0 -0.2 12.4 0.54                 ;# VSS m1 rail over both tap strips; its margin keeps the
-                                         ;# generated HVI (0.185 um round mv diffusion) inside the cell
-  foreach n {N4 N5 NK} {
-    lassign $::D($n,cols) s1 d s2
-    foreach s [list $s1 $s2] { v1 $s $yS }   ;# sources onto the VSS bus
-    v1 $d $yD                                ;# drain up in met2
-    bx m1 [expr {$s1+0.165}] [expr {$::D($n,gb)-0.115}] [expr {$s2-0.165}] [expr {$::D($n,gb)+0.115}]
-  }
-  bx m2 3.985 [expr {$yS-0.16}] 11.825 [expr {$yS+0.16}]   ;# VSS bus
-  lassign $::D(N5,cols) s1 d5 s2; lassign $::D(NK,cols) s1 dk s2
-  bx m2 $d5 [expr {$yD-0.16}] $dk [expr {$yD+0.16}]        ;# NK drain joins OUT
-  # IN: N4's gate bar from below (right pad), inverter gate, IN pin
-  set g4 [expr {[lindex $::D(N4,cols) 0]+1.185}]
-  shift_vb $g4 $yA $::D(N4,gb); v1 $g4 $yA
-  bx m2 $gc [expr {$yA-0.16}] $g4 [expr {$yA+0.16}]
-  # INB: N5's top gate bar (left pad, mirror of N4's), from the INB line
-  set g5 [expr {[lindex $::D(N5,cols) 0]+0.395}]
-  bx m1 [expr {$g5-0.23}] [expr {$::D(N5,gt)-0.115}] [expr {[lindex $::D(N5,cols) 2]-0.165}] [expr {$::D(N5,gt)+0.115}]
+  # ---- wells and taps ----
+  bx nwell 0.0 6.6 3.08 13.45             ;# VCC n-well: P9 and its tap, 2 um from the VHI n-well
+  ntap 0.45 7.2 1.05 13.1                 ;# VCC body tap
+  bx nwell 5.15 9.8 15.75 13.45           ;# VHI n-well: PI, P7, P8 and their tap
+  ntap 5.5 12.5 15.4 13.1                 ;# VHI body tap
+  ptap 0.3 0 19.6 0.6                     ;# VSS tap strip under the row
+  bx m1 0 -0.2 19.8 0.54                  ;# VSS m1 rail over it; its margin keeps the generated HVI inside
+
+  # ---- input inverter IN -> INB (VCC) ----
+  set g6 [sh_gx N6]
+  sh_drop N6 0 0.3                                          ;# N6 source to the VSS rail
+  v1a 0.51 8.0 0.99 12.4; bx m2 0.5 -0.2 1.0 12.4           ;# VCC: tap down to the pin
+  bx m1 0.99 [expr {[sh_cy P9]-0.15}] $n6s [expr {[sh_cy P9]+0.15}]   ;# P9 source to the VCC tap
+  shift_vb $g6 [expr {$::D(N6,gt)-0.115}] [expr {$::D(P9,gb)+0.115}]  ;# common gate
+  v1 $g6 $yI; shift_vb $g6 $yI $::D(N6,gb)                  ;# IN from its lane
+  v1 $n6d [sh_cy N6]; v1 $n6d [sh_cy P9]; v1 $n6d $yB       ;# INB: drains, up to the INB line
+  sh_m2v $n6d [sh_cy N6] [sh_cy P9]
+
+  # ---- KEEP inverter KEEP -> KB (VHI) ----
+  set gi [sh_gx NI]
+  sh_drop NI 0 0.3                                          ;# NI source to the VSS rail
+  v1 $gi $yK; shift_vb $gi $yK $::D(NI,gb)                  ;# KEEP from its lane to NI's gate
+  v1 $gi [expr {$::D(NI,gt)+0.045}]; v1 $gi [expr {$::D(PI,gb)-0.045}]   ;# and on to PI's gate (met2)
+  sh_m2v $gi [expr {$::D(NI,gt)+0.045}] [expr {$::D(PI,gb)-0.045}]
+  v1 $kb [sh_cy NI]; v1 $kb [sh_cy PI]; sh_m2v $kb [expr {$yKB-0.16}] [sh_cy PI]   ;# KB: drains, down to its lane
+  v1 $nis [sh_cy PI]; v1 $nis $yT; sh_m2v $nis [sh_cy PI] $yT  ;# PI source to the VHI tap
+
+  # ---- NS, N4, N5, NK, NH ----
+  foreach n {NS N4 N5} { sh_bar $n $::D($n,gb) }            ;# bottom gate bars
+  set gs [expr {$s0+0.395}]
+  sh_m2h $yKB [expr {$kb-0.16}] [expr {$gs+0.16}]; v1 $gs $yKB; shift_vb $gs $yKB $::D(NS,gb)   ;# KB to NS
+  foreach x [list $s0 $s2 $n4d] { v1 $x $yN }; sh_m2h $yN [expr {$s0-0.16}] [expr {$n4d+0.16}]   ;# N4D
+  v1 $ob 6.0; v1 $ob $yC2; sh_m2v $ob 6.0 $yC2              ;# OUTB from NS's drain up to its line
+  set g4 [expr {$a0+1.185}]
+  v1 $g4 $yI; shift_vb $g4 $yI $::D(N4,gb)                  ;# IN to N4's gate (right pad)
+  sh_m2h $yI [expr {$g6-0.16}] [expr {$g4+0.16}]            ;# IN lane
+  foreach x [list $a0 $a2 $b0 $b2 $nks $nhs] { v1 $x $yS }  ;# sources onto the VSS bus
+  sh_m2h $yS [expr {$a0-0.16}] 19.3
+  # INB: N5's top gate bar (left pad, mirror of N4's IN pad), from the INB line
+  set g5 [expr {$b0+0.395}]
+  bx m1 [expr {$g5-0.23}] [expr {$::D(N5,gt)-0.115}] [expr {$b2-0.165}] [expr {$::D(N5,gt)+0.115}]
   shift_vb $g5 $::D(N5,gt) [expr {$yB+0.115}]
   shift_hb [expr {$n6d-0.16}] [expr {$g5+0.145}] $yB
-  # KEEP: NK's gate bar from below
-  set gk [expr {[lindex $::D(NK,cols) 0]+0.395}]
-  shift_vb $gk $yA $::D(NK,gb); v1 $gk $yA
-  bx m2 [expr {$gk-0.16}] 0 [expr {$gk+0.16}] $yA
+  # OUT: N5's drain, NK's drain, NH's drain (m1 bar to NK's), up to P8 and the pin
+  v1 $out $yO; v1 $nkd $yO; sh_m2h $yO [expr {$out-0.16}] [expr {$nkd+0.16}]
+  bx m1 [expr {$nkd-0.115}] [expr {[sh_cy NH]-0.115}] [expr {$nhd+0.115}] [expr {[sh_cy NH]+0.115}]
+  set gk [sh_gx NK]
+  v1 $gk $yK; shift_vb $gk $yK $::D(NK,gb)                  ;# KEEP to NK's gate
+  sh_m2h $yK [expr {$gi-0.16}] [expr {$gk+0.16}]            ;# KEEP lane
+  set gh [sh_gx NH]
+  shift_vb $gh $::D(NH,gt) [expr {$yC2+0.115}]              ;# OUTB down to NH's gate
 
-  # ---- cross-coupled 5 V pull-ups in the VHI nwell, mirrored about x = 6.37 ----
-  dev P7 pfet_g5v0d10v5 1 1 1 3.32 $Py   ;# P7 W=1 L=1: weak pull-up on OUTB, gate OUT (N4 must win)
-  dev P8 pfet_g5v0d10v5 1 1 1 7.48 $Py   ;# P8 W=1 L=1: weak pull-up on OUT, gate OUTB, mirror of P7
-  bx nwell 2.87 $Py 9.93 11.95           ;# VHI nwell over P7, P8 and their tap
-  ntap 3.2 11.0 9.6 11.6                 ;# VHI body tap
-  lassign $::D(P7,cols) p7s xL; lassign $::D(P8,cols) xR p8s
-  set ym [expr {$Py+1.0}]
-  foreach s [list $p7s $p8s] { v1 $s $ym; v1 $s 11.3; bx m2 [expr {$s-0.16}] $ym [expr {$s+0.16}] 11.3 }
-  v1 $xL $ym; v1 $xR $ym                 ;# drains OUTB (P7) and OUT (P8)
-  lassign $::D(N4,cols) s1 d4 s2
-  bx m2 [expr {$d4-0.16}] $yD [expr {$d4+0.16}] $top   ;# OUTB: N4 drain - P7 drain - pin
-  bx m2 [expr {$d5-0.16}] $yD [expr {$d5+0.16}] $top   ;# OUT:  N5 drain - P8 drain - pin
-  set g7 [expr {$p7s+0.645}]; set g8 [expr {$p8s-0.645}]
-  v1 $xL $yC2; shift_hb [expr {$xL-0.16}] [expr {$g8+0.145}] $yC2; shift_vb $g8 [expr {$yC2-0.115}] $::D(P8,gb) ;# OUTB -> P8 gate
-  v1 $xR $yC1; shift_hb [expr {$g7-0.145}] [expr {$xR+0.16}] $yC1; shift_vb $g7 [expr {$yC1-0.115}] $::D(P7,gb) ;# OUT -> P7 gate
+  # ---- cross-coupled pull-ups P7 | P8 (VHI) ----
+  foreach s [list $p7s $p8s] n {P7 P8} { v1 $s [sh_cy $n]; v1 $s $yT; sh_m2v $s [sh_cy $n] $yT }   ;# sources
+  v1 $xL [sh_cy P7]; v1 $xL $yC2; sh_m2v $xL $yC2 $top      ;# OUTB: P7's drain, its line, the pin
+  v1 $xR [sh_cy P8]; v1 $xR $yC1; sh_m2v $xR $yO $top       ;# OUT:  N5's drain, P8's drain, the pin
+  set g7 [sh_gx P7]; set g8 [sh_gx P8]
+  shift_hb [expr {$ob-0.16}] [expr {$gh+0.145}] $yC2        ;# OUTB line: NS, P7, P8's gate, NH's gate
+  shift_vb $g8 [expr {$yC2-0.115}] $::D(P8,gb)
+  shift_hb [expr {$g7-0.145}] [expr {$xR+0.16}] $yC1        ;# OUT line: P8, N5 -> P7's gate
+  shift_vb $g7 [expr {$yC1-0.115}] $::D(P7,gb)
 
-  # ---- supplies and pins ----
-  v1a 0.36 3.7 0.84 5.7; bx m2 0.3 0 0.9 5.7               ;# VCC from its tap down to the pin
+  # ---- pins ----
   shift_pin VCC 0 -0.2 1 1
-  shift_pin IN 2.4 -0.2 3.4 [expr {$yA+0.16}]
-  v1a 5.97 0.06 6.77 0.54; bx m2 6.07 0 6.67 [expr {$yS+0.16}]  ;# VSS pin to tap strip and bus
-  shift_pin VSS 5.87 -0.2 6.87 1
-  shift_pin KEEP [expr {$gk-0.5}] -0.2 [expr {$gk+0.5}] 1
-  v1a 5.97 11.06 6.77 11.54
-  shift_pin VHI 5.87 11.1 6.87 $top
-  shift_pin OUTB [expr {$d4-0.5}] 11.1 [expr {$d4+0.5}] $top
-  shift_pin OUT [expr {$d5-0.5}] 11.1 [expr {$d5+0.5}] $top
+  shift_pin IN 3.2 -0.2 4.2 1.0; bx m2 3.2 1.0 4.2 [expr {$yI+0.16}]
+  shift_pin KEEP [expr {$gk-0.5}] -0.2 [expr {$gk+0.5}] 1.0
+  bx m2 [expr {$gk-0.5}] 1.0 [expr {$gk+0.5}] [expr {$yK+0.16}]
+  v1a 18.5 0.06 19.3 0.54; bx m2 18.5 0 19.3 [expr {$yS+0.16}]   ;# VSS pin to the tap rail and the bus
+  shift_pin VSS 18.4 -0.2 19.4 1
+  v1a 12.0 12.56 12.8 13.04
+  shift_pin VHI 11.9 12.6 12.9 $top
+  shift_pin OUTB [expr {$xL-0.3}] 12.6 [expr {$xL+0.7}] $top     ;# clear of P7's source strap
+  shift_pin OUT [expr {$xR-0.5}] 12.6 [expr {$xR+0.5}] $top
 }
 
 # ======== the supply keeper (leaf supkeep) ========
@@ -292,9 +308,14 @@ proc draw_shift {} {
 #   VSS tap | N row (NA, VDD-domain NMOS) | channel C1 (m1 tracks) | P row (VDD-domain PMOS, VDD taps)
 #   | channel C2 (VDD) | two 0.42/20 PMOS chains PA (left) and PB (right), 8 rows each, in the VDD well
 #   | VSS tap | H-domain NMOS row | channel C4 (m1 tracks) | H-well PMOS row (PK, PKO, PKS, PO2, PO1,
-#   PC2|PC1 mirrored) | H tap.  The MIM CKH (met3/met4) sits over PK.
+#   PC2|PC1 mirrored), PKD above PK | H tap.  The MIM CKH (met3/met4) sits over PK.
+# East of these, right of the VDD well: the VDD_OK stage on the N and P rows (PMOS in a VCC well of their own),
+# the NAND NV1/PV1 (GOOD) | NV3/PV3 (KHN), the Schmitt pair NF/PF and the inverter NV2/PV2; and above the
+# second VSS tap the VDD detector: the NMOS chain NB | NBD2 | NBD1 on one gate poly (nd), the PMOS chain
+# PD2 | PD1 on another in a VDD well. The MIM CVB sits over chain B; its bottom plate (met3) carries VB from
+# PB8 to NB. KHN goes down to the NAND on met3, over the detector's NMOS chain.
 # Horizontal nets run on m1 tracks in the channels, vertical ones on met2; every crossing is m1/m2.
-# Pins: VDD VCC VSS KEEP_D on the bottom edge, H KEEP_H on the top edge (met2).
+# Pins: VDD VCC VSS KEEP_D VCC VDD_OK on the bottom edge, H KEEP_H on the top edge (met2).
 
 # -- block-local helpers (kp_ prefix) --
 proc kp_m2v {x y1 y2} { bx m2 [expr {$x-0.16}] $y1 [expr {$x+0.16}] $y2 }
@@ -358,8 +379,6 @@ proc draw_keep {} {
 
   # ---------------- N row (VSS side of the VDD domain) ----------------
   dev NA   $N 0.42 20 1 0.68 $yN   ;# NA: weak 0.42/20 pull-down of VA, gate VCC
-  dev NB   $N 1 1 1 21.88 $yN      ;# NB: VB pull-down (gate VDD), degenerated by NBD
-  dev NBD  $N 1 1 1 23.9 $yN       ;# NBD: diode under NB, sets the VDD trip point
   dev NIB  $N 0.42 4 1 25.85 $yN   ;# NIB: VB inverter NMOS, long for a low trip
   dev NN1  $N 1 0.5 1 31.6 $yN     ;# NN1: KEEP_D NAND, VAG input
   dev NN2  $N 1 0.5 1 33.0 $yN     ;# NN2: KEEP_D NAND, VBG input
@@ -387,15 +406,44 @@ proc draw_keep {} {
   dev PO1  $P 0.42 1 1 26.93 $yH   ;# PO1: KHN inverter PMOS
   dev PC2  $P 0.42 2 1 28.98 $yH   ;# PC2: latch PMOS (gate KH), mirror of PC1 about x=32.17
   dev PC1  $P 0.42 2 1 32.42 $yH   ;# PC1: latch PMOS (gate KHB)
+  dev PKD  $P 0.42 20 1 0.5 24.62  ;# PKD: 0.42/20 diode above PK, PK's source one |Vtp| under H
+  # ---------------- VDD detector (right, over the H-domain NMOS row) ----------------
+  # NMOS chain NB | NBD2 | NBD1 (bottom up) and PMOS chain PD2 | PD1 over it, each on one gate poly (nd)
+  set XD 38.4                       ;# chain x (PMOS cells; NMOS cells 0.18 right, same columns)
+  dev NB   $N 0.46 20 1 [expr {$XD+0.18}] 17.6   ;# NB 0.46/20: 2.2:1 mirror of NBD1-NBD2, pulls VB to VSS
+  dev NBD2 $N 0.42 20 1 [expr {$XD+0.18}] 18.61  ;# NBD2, NBD1 0.42/20 in series: the NMOS diode (gate nd)
+  dev NBD1 $N 0.42 20 1 [expr {$XD+0.18}] 19.58
+  dev PD2  $P 0.42 20 1 $XD 25.24                ;# PD2, PD1 0.42/20 in series: the PMOS diode VDD -> nd
+  dev PD1  $P 0.42 20 1 $XD 26.3
+  # ---------------- VDD_OK: NAND, Schmitt pair, inverter on VCC (bottom right, own VCC n-well) ----------------
+  # N over P in four columns, facing columns 0.83 apart: NAND inputs GOOD, KHN | feedback NF/PF | NV2/PV2
+  dev NV1  $N 0.42 1 1 45.78 $yN   ;# NV1, PV1 0.42/1: GOOD -> GBC (NV1 the upper of the series pair)
+  dev PV1  $P 0.42 1 1 45.6 $yP
+  dev NV3  $N 0.42 1 1 47.9 $yN    ;# NV3, PV3 0.42/1: KHN -> GBC, the NAND's second input (NV3 at VSS)
+  dev PV3  $P 0.42 1 1 47.72 $yP
+  dev NF   $N 0.42 4 1 50.02 $yN   ;# NF, PF 0.42/4: weak feedback VDD_OK -> GBC, the Schmitt pair
+  dev PF   $P 0.42 4 1 49.84 $yP
+  dev NV2  $N 0.42 0.5 1 55.14 $yN ;# NV2 0.42/0.5, PV2 0.84/0.5: GBC -> VDD_OK, drives the sequencer
+  dev PV2  $P 0.84 0.5 1 54.96 $yP
   # ---------------- MIM CKH over PK: top plate H (met4), bottom plate KH (met3) ----------------
   set g [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 6 l 6]
   box values 13.5um 20.0um 13.5um 20.0um; getcell $g; identify CKH ;# CKH: KH hold capacitor to H
+  # ---------------- MIM CVB over chain B: top plate VDD (met4), bottom plate VB (met3) ----------------
+  # its right edge fixed at x 38.925 (VB's riser to NB), so a new size only moves its left and top edges
+  set cvb 5.0                       ;# CVB W = L (um), as in supkeep.sch
+  set xc [expr {38.925 - ($cvb + 1.86)}]; set yc 9.3
+  set g [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $cvb l $cvb]
+  box values ${xc}um ${yc}um ${xc}um ${yc}um; getcell $g; identify CVB ;# CVB: VB follows a fast VDD ramp
 
   # ---------------- wells and taps ----------------
   bx nwell 0.35 4.2 42.9 16.44                 ;# VDD well: P row + chains
   bx nwell 0.2 22.4 35.85 28.95                ;# H well
-  ptap 0.3 0.2 42.8 0.8                        ;# VSS tap under the N row
-  ptap 0.3 16.75 42.8 17.35                      ;# VSS tap under the H-domain NMOS
+  ptap 0.3 0.2 58.5 0.8                        ;# VSS tap under the N row
+  ptap 0.3 16.75 61.0 17.35                    ;# VSS tap under the H-domain NMOS and NB (to the VSS track)
+  bx nwell 37.95 24.6 59.8 28.95               ;# VDD well of PD1, PD2 (2.1 um from the H well)
+  ntap 38.3 28.0 59.4 28.6
+  bx nwell 45.1 4.6 58.7 8.5                   ;# VCC well of PV1, PV3, PF, PV2 (2.2 um from the VDD well)
+  ntap 45.5 7.4 58.3 8.0
   ntap 1.5 5.3 20.0 5.9                        ;# VDD well taps in the P row
   ntap 21.5 5.3 25.3 5.9
   ntap 39.0 5.3 42.4 5.9
@@ -409,11 +457,11 @@ proc draw_keep {} {
   bx m1 0.0 5.4 1.6 5.8; v1 0.16 5.6            ;# VDD tap strip to the spine
   v1 0.825 $yr7; kp_m2v 0.825 $yr7 16.5; kp_m2h 16.5 0.0 [expr {$xS+0.16}]   ;# PA1 source
   v1 $xS $yr7; bx m1 [expr {$xS-0.16}] [expr {$yr7-0.16}] [kp_col PB1 0] $::D(PB1,y2) ;# PB1 source
-  kp_m2v $xS $yr7 $tD; v1 $xS $tD; kp_m1h $tD 20.5 [expr {[kp_gx NC3]+0.16}]
+  kp_m2v $xS $yr7 $tD; v1 $xS $tD; kp_m1h $tD 20.5 37.66
+  v1 37.5 $tD; kp_m2v 37.5 $tD 28.3; v1 37.5 28.3; kp_m1h 28.3 37.34 38.5   ;# on to the PD well's tap
   foreach n {PIB PN2} { v1 [kp_col $n 0] [kp_cy $n]; kp_m2v [kp_col $n 0] [kp_cy $n] $tV; v1 [kp_col $n 0] $tV }
   foreach n {PN1 PIA} { v1 [kp_col $n 1] [kp_cy $n]; kp_m2v [kp_col $n 1] [kp_cy $n] $tV; v1 [kp_col $n 1] $tV }
   v1 [kp_col PG 0] [kp_cy PG]; kp_m2v [kp_col PG 0] [kp_cy PG] $tV; v1 [kp_col PG 0] $tV
-  set x [kp_gx NB]; set y [kp_tv NB $x]; kp_m2v $x $y $tV; v1 $x $tV          ;# NB gate
   bx m1 20.5 $tD 20.73 $::D(PK,gb)                                            ;# PK gate
   set x [kp_gx PKO]; set y [kp_bv PKO $x]; kp_m2v $x $tD $y; v1 $x $tD        ;# PKO gate
   set x [kp_gx NC3]; set y [kp_tv NC3 $x]; kp_m2v $x $y $tD; v1 $x $tD        ;# NC3 gate
@@ -423,7 +471,7 @@ proc draw_keep {} {
 
   # ---------------- VSS ----------------
   v1 15.0 0.5; bx m2 14.5 0 15.5 1.0
-  kp_drop NA 1 0.7; kp_drop NBD 1 0.7; kp_drop NIB 0 0.7; kp_drop NN2 1 0.7
+  kp_drop NA 1 0.7; kp_drop NIB 0 0.7; kp_drop NN2 1 0.7; kp_drop NV3 1 0.7; kp_drop NF 1 0.7; kp_drop NV2 0 0.7
   kp_drop NIA 1 0.7; kp_drop NG 0 0.7
   kp_drop NO2 1 17.2; kp_drop NO1 1 17.2; kp_drop NC2 0 17.2; kp_drop NC4 1 17.2
 
@@ -436,12 +484,10 @@ proc draw_keep {} {
   set xp [kp_gx PN1]; set y [kp_bv PN1 $xp]; kp_m2v $xp $t2 $y; v1 $xp $t2
   kp_m1h $t2 [expr {$xg-0.16}] [expr {$x+0.16}]
 
-  # ---------------- VB / VBG / nb ----------------
-  set x [kp_col PB8 0]; v1 $x $yr0; v1 $x [kp_cy NB]; kp_m2v $x [kp_cy NB] $yr0; v1 $x $t2
+  # ---------------- VB / VBG ----------------
+  set x [kp_col PB8 0]; v1 $x $yr0; kp_m2v $x $t2 $yr0; v1 $x $t2
   set xv [kp_gx PIB]; set ya [kp_tv NIB $xv]; set yb [kp_bv PIB $xv]; kp_m2v $xv $ya $yb; v1 $xv $t2
   kp_m1h $t2 [expr {$x-0.16}] [expr {$xv+0.16}]
-  kp_bar NB 1 NBD 0 [kp_cy NB]                                      ;# nb
-  bx m1 [expr {[kp_col NBD 0]-0.115}] [expr {$::D(NBD,y2)-0.2}] [expr {[kp_col NBD 0]+0.35}] [expr {$::D(NBD,gt)+0.115}]
   set x1 [kp_col PIB 1]; v1 $x1 [kp_cy PIB]; kp_m2v $x1 $t3 [kp_cy PIB]; v1 $x1 $t3
   set x [kp_col NIB 1]; v1 $x [kp_cy NIB]; kp_m2v $x [kp_cy NIB] $t3; v1 $x $t3
   set x 29.7; set y [kp_bv PN2 $x]; kp_m2v $x $t3 $y; v1 $x $t3
@@ -495,17 +541,72 @@ proc draw_keep {} {
   bx m1 [expr {[kp_col NC4 0]-0.115}] [expr {$::D(NC4,y2)-0.2}] [expr {[kp_col NC4 0]+0.35}] [expr {$::D(NC4,gt)+0.115}]
   # H: sources up to the H tap, cap top plate via met3 island, pin
   set yt 28.3
-  foreach {n k} {PK 0 PKO 0 PO2 1 PO1 0 PC2 0 PC1 1} {
+  foreach {n k} {PKD 1 PKO 0 PO2 1 PO1 0 PC2 0 PC1 1} {
     set x [kp_col $n $k]; set y [expr {$::D($n,y1)+0.3}]
     v1 $x $y; kp_m2v $x $y $yt; v1 $x $yt
   }
   bx m4 11.3 22.6 14.2 23.4; v3a 11.3 22.6 12.1 23.4; v2 11.7 23.0
   kp_m2v 11.7 23.0 $top; v1 11.7 $yt
+  # pkd: PK's source to PKD's drain, PKD's gate tied to it (diode)
+  set x [kp_col PK 0]; v1 $x [kp_cy PK]; v1 $x [kp_cy PKD]; kp_m2v $x [kp_cy PK] [kp_cy PKD]
+  bx m1 [expr {$x-0.115}] [expr {$::D(PKD,gb)-0.115}] [expr {$x+0.35}] [expr {$::D(PKD,y1)+0.2}]
+
+  # ---------------- VDD detector ----------------
+  set c0 [kp_col NB 0]; set c1 [kp_col NB 1]
+  # VB: NB's drain (left column) up through met3 to CVB's bottom plate, which joins PB8's VB column
+  v1 $c0 [kp_cy NB]; v2 $c0 [kp_cy NB]
+  bx m3 [expr {$c0-0.2}] [expr {$yc+$cvb+0.3}] 38.925 [expr {[kp_cy NB]+0.2}]
+  set x [kp_col PB8 0]; v2 $x $yr0
+  bx m3 [expr {$x-0.2}] [expr {$yr0-0.2}] [expr {$xc+0.4}] [expr {$yr0+0.2}]
+  bx m3 $xc [expr {$yr0-0.2}] [expr {$xc+0.4}] [expr {$yc+0.1}]
+  # CVB's top plate to VDD: met4 down to a met3 island on PG's VDD source strap
+  bx m4 36.6 6.3 37.3 [expr {$yc+1.0}]; v3a 36.6 6.3 37.3 7.0; v2 [kp_col PG 0] 6.65
+  # VSS: NB's and NBD2's sources (right column) down to the tap
+  bx m1 [expr {$c1+0.1-0.115}] 17.0 [expr {$c1+0.1+0.115}] $::D(NBD2,y2)
+  # nbd1: NBD2 - NBD1 (left column)
+  v1 $c0 [kp_cy NBD2]; v1 $c0 [kp_cy NBD1]; kp_m2v $c0 [kp_cy NBD2] [kp_cy NBD1]
+  # pd1: PD2 - PD1 (left column)
+  v1 $c0 [kp_cy PD2]; v1 $c0 [kp_cy PD1]; kp_m2v $c0 [kp_cy PD2] [kp_cy PD1]
+  # VDD: PD1's source (right column) up to the tap
+  bx m1 [expr {$c1+0.1-0.115}] $::D(PD1,y1) [expr {$c1+0.1+0.115}] 28.1
+  # nd: NBD1's drain and PD2's drain (right column), each tied to its chain's gate row
+  v1 $c1 [kp_cy NBD1]; v1 $c1 [kp_cy PD2]; kp_m2v $c1 [kp_cy NBD1] [kp_cy PD2]
+  bx m1 [expr {$c1-0.35}] [expr {$::D(NBD1,y2)-0.2}] [expr {$c1+0.115}] [expr {$::D(NBD1,gt)+0.115}]
+  bx m1 [expr {$c1-0.35}] [expr {$::D(PD2,gb)-0.115}] [expr {$c1+0.115}] [expr {$::D(PD2,y1)+0.2}]
+
+  # ---------------- VDD_OK ----------------
+  # GOOD (NG's drain) on an m1 track at y 4.4 to the first gate; GBC on one at 3.5 to the inverter's gate
+  set xg [kp_col NG 1]; v1 $xg 4.4
+  set x [kp_gx NV1]; set ya [kp_tv NV1 $x]; set yb [kp_bv PV1 $x]; kp_m2v $x $ya $yb; v1 $x 4.4
+  kp_m1h 4.4 [expr {$xg-0.16}] [expr {$x+0.16}]
+  # GBC: NV1's and PV1's drains, PV3's (m1 bar to PF's), PF's and NF's, on the track to NV2/PV2's gate (m1)
+  set x [kp_col NV1 0]; v1 $x [kp_cy NV1]; v1 $x [kp_cy PV1]; kp_m2v $x [kp_cy NV1] [kp_cy PV1]; v1 $x 3.5
+  kp_bar PV3 1 PF 0 [kp_cy PF]
+  set xf [kp_col NF 0]; v1 $xf [kp_cy NF]; v1 $xf [kp_cy PF]; kp_m2v $xf [kp_cy NF] [kp_cy PF]; v1 $xf 3.5
+  set x2 [kp_gx NV2]
+  bx m1 [expr {$x2-0.145}] [expr {$::D(NV2,gt)-0.115}] [expr {$x2+0.145}] [expr {$::D(PV2,gb)+0.115}]
+  kp_m1h 3.5 [expr {$x-0.16}] [expr {$x2+0.145}]
+  # nv1s: NV1's source to NV3's drain (m1 bar)
+  kp_bar NV1 1 NV3 0 [kp_cy NV1]
+  # KHN: NV3/PV3 gates joined in met2; from PV3's top pad up in met2, then met3 north over the VDD detector's
+  # NMOS chain and west at y 19.5 to the KHN riser at NO1's drain (met2, between the C4 tracks and NO1)
+  set x [kp_gx NV3]; set ya [kp_tv NV3 $x]; set yb [kp_bv PV3 $x]; kp_m2v $x $ya $yb
+  set yb [kp_tv PV3 $x]; kp_m2v $x $yb 9.0; v2 $x 9.0
+  bx m3 [expr {$x-0.2}] 8.8 [expr {$x+0.2}] 19.7
+  set xn [kp_col NO1 0]; v2 $xn 19.5; bx m3 [expr {$xn-0.2}] 19.3 [expr {$x+0.2}] 19.7
+  # VCC: sources up to the VCC tap, tap to the pin east of the stage
+  kp_rise PV1 1 7.6; kp_rise PV3 0 7.6; kp_rise PF 1 7.6; kp_rise PV2 0 7.6
+  set xv 57.7; v1 $xv 7.7; kp_m2v $xv 0 7.7
+  # VDD_OK: drains, down to the pin; NF/PF gates joined in met2, NF's bottom pad on a met2 strap at y 0.9
+  set xo [kp_col NV2 1]; v1 $xo [kp_cy NV2]; v1 $xo [kp_cy PV2]; kp_m2v $xo 0 [kp_cy PV2]
+  set x [kp_gx NF]; set ya [kp_tv NF $x]; set yb [kp_bv PF $x]; kp_m2v $x $ya $yb
+  set yb [kp_bv NF $x]; kp_m2v $x 0.74 $yb; kp_m2h 0.9 [expr {$x-0.16}] [expr {$xo+0.16}]
 
   # ---------------- pins ----------------
   foreach {nm x1 y1 x2 y2} [list VDD 0.0 0.0 1.0 1.0 VCC 9.5 0.0 10.5 1.0 VSS 14.5 0.0 15.5 1.0 \
       KEEP_D [expr {$K-0.5}] 0.0 [expr {$K+0.5}] 1.0 H 11.2 [expr {$top-1.0}] 12.2 $top \
-      KEEP_H [expr {$xk-0.5}] [expr {$top-1.0}] [expr {$xk+0.5}] $top] {
+      KEEP_H [expr {$xk-0.5}] [expr {$top-1.0}] [expr {$xk+0.5}] $top VCC [expr {$xv-0.5}] 0.0 [expr {$xv+0.5}] 1.0 \
+      VDD_OK [expr {$xo-0.5}] 0.0 [expr {$xo+0.5}] 1.0] {
     bx m2 $x1 $y1 $x2 $y2
     box values ${x1}um ${y1}um ${x2}um ${y2}um; label $nm c m2; port make
   }
@@ -696,7 +797,7 @@ proc draw_top {} {
   place padsw_core_shift  xls   86 74
   # vertical met3 tracks in the channel between the pass group (x < 60) and the pull-up (x > 82)
   w3 61.0 0.5 62.5 55.4     ;# VDD
-  w3 63.5 4.3 65.0 70.9     ;# VSS
+  w3 63.5 4.3 65.0 79.35    ;# VSS, up to the keeper's second p-tap
   w3 66.0 16.0 67.5 100     ;# H, to the top edge (port)
   w3 68.5 16.0 69.5 49.0    ;# C1
   w3 70.5 0 71.5 28.0       ;# G1, to the bottom edge (port)
@@ -727,31 +828,36 @@ proc draw_top {} {
   w3 13.5 57.2 14.5 63.0;  j23 13.5 57.2 14.5 58.0; j23 13.6 62.1 14.4 62.9
   w2 0 58.5 35.7 59.3                                        ;# KEEP_D, to the west edge (port)
   w3 34.7 58.5 35.7 63.0;  j23 34.7 58.5 35.7 59.3; j23 34.8 62.1 35.6 62.9
-  # the keeper's second p-tap (under its H-domain NMOS) joined to the VSS lane by metal, not through the substrate
-  v1 42.0 79.05; v2 42.0 79.05; w3 41.6 55.9 42.4 79.25; j23 41.6 55.9 42.4 56.7
+  w2 0 59.8 60.565 60.6                                      ;# VDD_OK, to the west edge (port)
+  w3 59.565 59.8 60.565 63.0; j23 59.565 59.8 60.565 60.6; j23 59.665 62.1 60.465 62.9
+  w3 61.2 57.2 62.2 63.0;  j23 61.2 57.2 62.2 58.0; j23 61.3 62.1 62.1 62.9   ;# VCC to the VDD_OK stage
+  # the keeper's second p-tap (under its H-domain NMOS and NB) joined to the VSS track by metal, not through
+  # the substrate
+  v1 64.25 79.05; v2 64.25 79.05
   # lanes under the shifter (met2), with met3 stubs to its bottom pins
   w2 76.5 67.5 87.0 68.3;  j23 76.5 67.5 77.5 68.3          ;# VCC
   w3 86.0 67.5 87.0 74.8;  j23 86.0 67.5 87.0 68.3; j23 86.1 73.9 86.9 74.7
-  w2 78.5 68.8 89.4 69.6;  j23 78.5 68.8 79.5 69.6          ;# PROG_EN to IN
-  w3 88.4 68.8 89.4 74.8;  j23 88.4 68.8 89.4 69.6; j23 88.5 73.9 89.3 74.7
-  w2 63.5 70.1 92.87 70.9; j23 63.5 70.1 65.0 70.9          ;# VSS
-  w3 91.87 70.1 92.87 74.8; j23 91.87 70.1 92.87 70.9; j23 91.97 73.9 92.77 74.7
-  w2 74.5 71.4 96.98 72.2; j23 74.5 71.4 75.5 72.2          ;# KEEP_H to KEEP
-  w3 95.98 71.4 96.98 74.8; j23 95.98 71.4 96.98 72.2; j23 96.08 73.9 96.88 74.7
+  w2 78.5 68.8 90.2 69.6;  j23 78.5 68.8 79.5 69.6          ;# PROG_EN to IN
+  w3 89.2 68.8 90.2 74.8;  j23 89.2 68.8 90.2 69.6; j23 89.3 73.9 90.1 74.7
+  w2 63.5 70.1 105.4 70.9; j23 63.5 70.1 65.0 70.9          ;# VSS
+  w3 104.4 70.1 105.4 74.8; j23 104.4 70.1 105.4 70.9; j23 104.5 73.9 105.3 74.7
+  w2 74.5 71.4 102.3 72.2; j23 74.5 71.4 75.5 72.2          ;# KEEP_H to KEEP
+  w3 101.3 71.4 102.3 74.8; j23 101.3 71.4 102.3 72.2; j23 101.4 73.9 102.2 74.7
   # lanes above the keeper and the shifter
-  w2 72.5 88.0 94.305 89.0; j23 72.5 88.0 73.5 89.0         ;# PH from the shifter's OUT
-  w3 93.305 85.1 94.305 89.0; j23 93.305 88.0 94.305 89.0; j23 93.405 85.2 94.205 86.0
+  w2 72.5 88.0 100.325 89.0; j23 72.5 88.0 73.5 89.0        ;# PH from the shifter's OUT
+  w3 99.325 86.6 100.325 89.0; j23 99.325 88.0 100.325 89.0; j23 99.425 86.7 100.225 87.5
   w2 28.52 93.5 75.5 94.3;  j23 74.5 93.5 75.5 94.3         ;# KEEP_H from the keeper, and up to the top edge
   w3 28.52 90.3 29.52 100;  j23 28.52 93.5 29.52 94.3; j23 28.62 90.4 29.42 91.2
-  w2 15.2 96.5 92.87 97.5;  j23 66.0 96.5 67.5 97.5         ;# H to the keeper and to the shifter's VHI
+  w2 15.2 96.5 98.9 97.5;   j23 66.0 96.5 67.5 97.5         ;# H to the keeper and to the shifter's VHI
   w3 15.2 90.3 16.2 97.5;   j23 15.2 96.5 16.2 97.5; j23 15.3 90.4 16.1 91.2
-  w3 91.87 85.1 92.87 97.5; j23 91.87 96.5 92.87 97.5; j23 91.97 85.2 92.77 86.0
+  w3 97.9 86.6 98.9 97.5;   j23 97.9 96.5 98.9 97.5; j23 98.0 86.7 98.8 87.5
   # ports, labelled on metal at the core's edge
   pin VPP     m3 0 20 1 30
   pin VDD     m2 0 54.6 1 55.4
   pin VSS     m2 0 55.9 1 56.7
   pin VCC     m2 0 57.2 1 58.0
   pin KEEP_D  m2 0 58.5 1 59.3
+  pin VDD_OK  m2 0 59.8 1 60.6
   pin G1      m3 70.5 0 71.5 1
   pin H       m3 66.0 99 67.5 100
   pin PROG_EN m3 78.5 99 79.5 100

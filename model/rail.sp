@@ -18,7 +18,7 @@ vg1 g1 0 0
 vpe prog_en 0 pwl(0 0 30u 0 30.01u {vcc})
 vvpp vpp 0 pwl(0 {vdd} 5u {vdd} 6u 0 7u 0 27u 5.4 28u {vprg})
 iload votp 0 pwl(0 0 1u 0 1.01u 200u 29.8u 200u 29.9u 0 31u 0 31.1u 3.2m)
-xcore vpp vdd vcc vss votp h g1 prog_en keep_h keep_d padsw_core
+xcore vpp vdd vcc vss votp h g1 prog_en keep_h keep_d vdd_ok padsw_core
 .tran 5n 36u 0 20n
 .save v(vpp) v(vdd) v(votp) v(h)
 .control

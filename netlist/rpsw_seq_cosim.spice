@@ -6,12 +6,14 @@
 * $ROOT below is replaced by the project root when signoff inlines this file into a bench.
 * Levels: inputs are read against vcc/2 (parameter vcc, the core supply of the corner), outputs drive
 * 0 or vcc. The bridges do not follow the VCC node: VCC and VSS are ports for the netlist's sake only and
-* draw nothing but a 1 Gohm keeper; a supply ramp (DR6) needs the gate-level netlist.
+* draw nothing but a 1 Gohm keeper; a supply ramp (DR6) needs the gate-level netlist. Each Q input carries 20 fF
+* (below).
 * d_cosim ports: every input, then every output, in the Verilog declaration order, vectors MSB first.
 * Delays (all explicit): input bridge 100 ps, d_cosim output 100 ps, output bridge edges 0.2 ns.
 * Ports:
 *   VCC VSS            core supply (reference only)
 *   CLK RST_N PD PROG  clock (20 MHz), asynchronous reset (low), power-down, program mode request
+*   VDD_OK             VDD above the supply keeper's release (from the pad switch, core domain)
 *   PA0 PA1            byte to program; PDIN0..7 bits to program; PWE program pulse (sampled on CLK rising)
 *   Q0..Q7             sense latch outputs, staged half a cycle after SAE rises
 *   BIAS_EN            bias enable (asynchronous on PD falling, held by a read until it is complete)
@@ -20,7 +22,7 @@
 *   TRIM0..TRIM31      trim word, bit 8k+i = cell (WLk, BLi)
 
 .subckt rpsw_seq
-+ VCC VSS CLK RST_N PD PROG PA0 PA1 PDIN0 PDIN1 PDIN2 PDIN3
++ VCC VSS CLK RST_N PD VDD_OK PROG PA0 PA1 PDIN0 PDIN1 PDIN2 PDIN3
 + PDIN4 PDIN5 PDIN6 PDIN7 PWE Q0 Q1 Q2 Q3 Q4 Q5 Q6
 + Q7 BIAS_EN WLEN0 WLEN1 WLEN2 WLEN3 SAE PGM0 PGM1 PGM2 PGM3 PGM4
 + PGM5 PGM6 PGM7 PROG_EN READY TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6
@@ -30,17 +32,17 @@
 
 * analog to digital: one threshold at vcc/2
 aseq_in [
-+ CLK RST_N PD PROG PA1 PA0 PDIN7 PDIN6 PDIN5 PDIN4 PDIN3 PDIN2
++ CLK RST_N PD VDD_OK PROG PA1 PA0 PDIN7 PDIN6 PDIN5 PDIN4 PDIN3 PDIN2
 + PDIN1 PDIN0 PWE Q7 Q6 Q5 Q4 Q3 Q2 Q1 Q0
 + ] [
-+ d_CLK d_RST_N d_PD d_PROG d_PA1 d_PA0 d_PDIN7 d_PDIN6 d_PDIN5 d_PDIN4 d_PDIN3 d_PDIN2
++ d_CLK d_RST_N d_PD d_VDD_OK d_PROG d_PA1 d_PA0 d_PDIN7 d_PDIN6 d_PDIN5 d_PDIN4 d_PDIN3 d_PDIN2
 + d_PDIN1 d_PDIN0 d_PWE d_Q7 d_Q6 d_Q5 d_Q4 d_Q3 d_Q2 d_Q1 d_Q0
 + ] rpsw_seq_adc
 .model rpsw_seq_adc adc_bridge in_low={vcc/2} in_high={vcc/2} rise_delay=100p fall_delay=100p
 
 * the sequencer, compiled by Icarus
 aseq [
-+ d_CLK d_RST_N d_PD d_PROG d_PA1 d_PA0 d_PDIN7 d_PDIN6 d_PDIN5 d_PDIN4 d_PDIN3 d_PDIN2
++ d_CLK d_RST_N d_PD d_VDD_OK d_PROG d_PA1 d_PA0 d_PDIN7 d_PDIN6 d_PDIN5 d_PDIN4 d_PDIN3 d_PDIN2
 + d_PDIN1 d_PDIN0 d_PWE d_Q7 d_Q6 d_Q5 d_Q4 d_Q3 d_Q2 d_Q1 d_Q0
 + ] [
 + d_BIAS_EN d_WLEN3 d_WLEN2 d_WLEN1 d_WLEN0 d_SAE d_PGM7 d_PGM6 d_PGM5 d_PGM4 d_PGM3 d_PGM2
@@ -66,4 +68,14 @@ aseq_out [
 + t_rise=0.2n t_fall=0.2n
 
 rseq_keep VCC VSS 1G
+* The sense latches' outputs each meet one sequencer input with its wire, as the flow's constraints and the hold
+* benches take them (20 fF): the latch's output edge and its overshoot then see the load they have in the chip.
+cq0 Q0 VSS 20f
+cq1 Q1 VSS 20f
+cq2 Q2 VSS 20f
+cq3 Q3 VSS 20f
+cq4 Q4 VSS 20f
+cq5 Q5 VSS 20f
+cq6 Q6 VSS 20f
+cq7 Q7 VSS 20f
 .ends rpsw_seq

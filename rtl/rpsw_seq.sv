@@ -8,6 +8,7 @@ module rpsw_seq #(
     input  logic        CLK,
     input  logic        RST_N,
     input  logic        PD,
+    input  logic        VDD_OK,       // VDD above the keeper's release (the pad switch's supply keeper, VCC domain)
     input  logic        PROG,
     input  logic [1:0]  PA,
     input  logic [7:0]  PDIN,
@@ -24,9 +25,11 @@ module rpsw_seq #(
     logic gclk, cg_en;                // gated clock and its run request
 
     logic       pd_s1, pd_s;          // PD synchroniser: set at once by PD high, cleared by two edges
+    logic       ok_s1;                // VDD_OK synchroniser: cleared at once by VDD_OK low, set by an edge
     logic       pg_s1, prog_s;        // PROG synchroniser
-    // Read engine: cleared at once by PD high (rd_rst_n), so a read cut short stops without a clock edge.
-    logic       rd_rst_n;
+    // Read engine: cleared at once by PD high or VDD_OK low (rd_rst_n), so a read cut short stops without a
+    // clock edge.
+    logic       pd_rst_n, ok_rst_n, rd_rst_n;
     logic       busy;                 // a read is under way (BIAS_WAIT included)
     typedef enum logic [1:0] {R_WAIT = 2'd0, R_WL = 2'd1, R_COPY = 2'd2} rstate_t;
     rstate_t    rstate;               // meaningful only while busy; held at R_WAIT otherwise
@@ -55,31 +58,38 @@ module rpsw_seq #(
     localparam logic [WW-1:0] WAIT0 = WW'(BIAS_WAIT);
     localparam logic [PW-1:0] PONE  = PW'(1);
 
-    assign rd_rst_n = RST_N & ~PD;
+    assign pd_rst_n = RST_N & ~PD;
+    assign ok_rst_n = RST_N & VDD_OK;
+    assign rd_rst_n = pd_rst_n & VDD_OK;
     assign pg_on    = PD & PROG;
     assign PROG_EN  = pe_q & pg_on;
     assign PGM      = pg_bits & {8{PROG_EN}};
     assign WLEN     = rd_wl | (pg_wl & {4{PROG_EN}});
     assign SAE      = sae_t ^ sae_f;  // one input changes at a time: no hazard
-    assign BIAS_EN  = ~PD & ~valid & ~rd_block;
+    assign BIAS_EN  = ~PD & VDD_OK & ~valid & ~rd_block;
     assign READY    = valid;
 
-    // Run request: a read wanted or under way, PD's or PROG's synchroniser not yet at its input, program mode
-    // wanted, entered or leaving, and reset (so that every clock gate starts closed).
-    assign cg_en = ~RST_N | (~PD & (~valid | pd_s1 | pd_s)) | pg_on | (PROG ^ pg_s1) | (pg_s1 ^ prog_s)
+    // Run request: a read wanted (VDD up) or under way, PD's or PROG's synchroniser not yet at its input,
+    // program mode wanted, entered or leaving, and reset (so that every clock gate starts closed).
+    assign cg_en = ~RST_N | (~PD & VDD_OK & (~valid | pd_s1 | pd_s)) | pg_on | (PROG ^ pg_s1) | (pg_s1 ^ prog_s)
                    | busy | cpy | rd_block;
 
     rpsw_cg u_cg (.CLK(CLK), .EN(cg_en), .GCLK(gclk));
 
     // ---------------------------------------------------------------- synchronisers
-    always_ff @(posedge gclk or negedge rd_rst_n) begin
-        if (!rd_rst_n) begin
+    always_ff @(posedge gclk or negedge pd_rst_n) begin
+        if (!pd_rst_n) begin
             pd_s1 <= 1'b1;
             pd_s  <= 1'b1;
         end else begin
             pd_s1 <= 1'b0;
             pd_s  <= pd_s1;
         end
+    end
+    // VDD_OK meets busy (a second stage) before a read starts, as PD's first stage does.
+    always_ff @(posedge gclk or negedge ok_rst_n) begin
+        if (!ok_rst_n) ok_s1 <= 1'b0;
+        else           ok_s1 <= 1'b1;
     end
     always_ff @(posedge gclk or negedge RST_N) begin
         if (!RST_N) begin
@@ -92,7 +102,7 @@ module rpsw_seq #(
     end
 
     // ---------------------------------------------------------------- decoded conditions
-    wire start_rd = ~pd_s1 & ~valid & ~cpy & ~rd_block;
+    wire start_rd = ~pd_s1 & ok_s1 & ~valid & ~cpy & ~rd_block;
     wire entry_ok = pd_s1 & pd_s & prog_s & ~busy & ~cpy;
     // PROG_EN rises at the ENTRY_CYC-th edge after the entry edge: at least ENTRY_CYC whole cycles after the
     // read path went off, which PD high does at any phase.

@@ -8,7 +8,7 @@
 module tb_reset;
     localparam real TCK = 50.0;
 
-    logic        CLK, RST_N, PD, PROG, PWE;
+    logic        CLK, RST_N, PD, VDD_OK, PROG, PWE;
     logic [1:0]  PA;
     logic [7:0]  PDIN, Q;
     wire         BIAS_EN, SAE, PROG_EN, READY;
@@ -16,7 +16,7 @@ module tb_reset;
     wire  [7:0]  PGM;
     wire  [31:0] TRIM;
 
-    rpsw_seq dut (.CLK, .RST_N, .PD, .PROG, .PA, .PDIN, .PWE, .Q,
+    rpsw_seq dut (.CLK, .RST_N, .PD, .VDD_OK, .PROG, .PA, .PDIN, .PWE, .Q,
                   .BIAS_EN, .WLEN, .SAE, .PGM, .PROG_EN, .TRIM, .READY);
 
     // all outputs as one vector: 1 + 4 + 1 + 8 + 1 + 32 + 1 = 48 bits
@@ -43,6 +43,7 @@ module tb_reset;
 
     task automatic random_inputs(input bit with_pd);
         if (with_pd) PD = 1'($urandom(seed));
+        if (with_pd) VDD_OK = (($urandom(seed) % 4) != 0);   // mostly up
         PROG = (($urandom(seed) % 8) == 0);      // mostly low, sometimes a program request
         PWE  = 1'($urandom(seed));
         PA   = 2'($urandom(seed));
@@ -51,13 +52,13 @@ module tb_reset;
     endtask
 
     initial begin
-        CLK = 1'bx; RST_N = 1'bx; PD = 1'bx; PROG = 1'bx; PWE = 1'bx;
+        CLK = 1'bx; RST_N = 1'bx; PD = 1'bx; VDD_OK = 1'bx; PROG = 1'bx; PWE = 1'bx;
         PA = 2'bx; PDIN = 8'bx; Q = 8'bx;
         for (int trial = 0; trial < 20; trial++) begin
             // everything unknown again, then reset
             if (trial > 0) begin
                 clk_run = 0;
-                CLK = 1'bx; PD = 1'bx; PROG = 1'bx; PWE = 1'bx; PA = 2'bx; PDIN = 8'bx; Q = 8'bx;
+                CLK = 1'bx; PD = 1'bx; VDD_OK = 1'bx; PROG = 1'bx; PWE = 1'bx; PA = 2'bx; PDIN = 8'bx; Q = 8'bx;
             end
             #7;  RST_N = 1'b0;
             #13;

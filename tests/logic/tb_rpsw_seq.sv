@@ -7,7 +7,8 @@
 // the sense latches take the sense nodes at SAE rising and hold them until the next, the OTP rail follows the
 // mode (pull-up or pass pair) and the array programs a cell only under the model's programming conditions. A
 // strobe too early or a staging load of the wrong byte reads wrong bits and fails the pattern check.
-// VDD 3.3 V, VCC 1.8 V; VPP 0 V (an input at rest), 1.5 VDD while PROG is high.
+// VDD 3.3 V, VCC 1.8 V; VPP 0 V (an input at rest), 1.5 VDD while PROG is high. VDD_OK (the keeper's VDD-good
+// in the core domain) is high except in case 8, which drops it.
 // Prints one line per failed check, then `N passed, N failed` and `bench_failures = N`.
 `ifdef GL
 `define GCLK dut.\u_cg.u_icg .GCLK        // the clock gate's output in the routed netlist
@@ -27,6 +28,7 @@ module tb_rpsw_seq;
 `endif
 
     logic        CLK = 1'b0, RST_N = 1'b1, PD = 1'b0, PROG = 1'b0, PWE = 1'b0;
+    logic        VDD_OK = 1'b1;
     logic [1:0]  PA = 2'd0;
     logic [7:0]  PDIN = 8'd0;
     logic [7:0]  Q;
@@ -35,7 +37,7 @@ module tb_rpsw_seq;
     wire  [7:0]  PGM;
     wire  [31:0] TRIM;
 
-    rpsw_seq dut (.CLK, .RST_N, .PD, .PROG, .PA, .PDIN, .PWE, .Q,
+    rpsw_seq dut (.CLK, .RST_N, .PD, .VDD_OK, .PROG, .PA, .PDIN, .PWE, .Q,
                   .BIAS_EN, .WLEN, .SAE, .PGM, .PROG_EN, .TRIM, .READY);
 
     // Rising edges at 25, 75, 125 ... ns. clk_hold stops the clock low (after the high phase under way, as a
@@ -91,6 +93,7 @@ module tb_rpsw_seq;
 
     real t_rp_on = -1e9, t_pe_fall = -1e9, t_pe_rise_delta = -1.0, t_pd_r = -1e9;
     always @(posedge PD) t_pd_r = $realtime;
+    always @(negedge VDD_OK) t_pd_r = $realtime;   // VDD lost stops a read as PD high does
     logic prog_en_q = 1'b0;
     initial begin
         #0.5;
@@ -517,6 +520,36 @@ module tb_rpsw_seq;
                     @(negedge CLK); PD = 1'b1;
                     cycles(4);
                 end
+            end
+        end
+
+        // ---- 8. VDD absent (VDD_OK low) with PD low: no read starts and READY stays low; VDD_OK rising starts
+        //         the read; VDD_OK dropped in every cycle of a read, early and late in the cycle, stops the read
+        //         path within 10 ns, and READY is only ever high beside the whole pattern
+        $display("-- VDD_OK low with PD low, and dropped in every cycle of a read");
+        pA = 32'h5AA5C33C;
+        for (int c = 0; c < 11; c++) begin
+            for (int h = 0; h < 2; h++) begin
+                VDD_OK = 1'b0;
+                do_reset(1'b0, pA);
+                g0 = gcnt; cycles(10);
+                check(BIAS_EN === 1'b0 && WLEN === 4'd0 && SAE === 1'b0 && READY === 1'b0 && gcnt == g0,
+                      "VDD_OK low, PD low: no read, read path off, clock stopped");
+                @(posedge CLK); #5; VDD_OK = 1'b1;
+                #(TD);
+                check(BIAS_EN === 1'b1, "BIAS_EN follows VDD_OK high");
+                cycles(c); #(h ? 40.0 : 10.0);
+                VDD_OK = 1'b0;
+                #10;
+                check(BIAS_EN === 1'b0 && WLEN === 4'd0 && SAE === 1'b0 && PGM === 8'd0 && PROG_EN === 1'b0,
+                      $sformatf("cycle %0d: read path off within 10 ns of VDD_OK low", c));
+                cycles(5);
+                check((TRIM === pat) == (READY === 1'b1) && (TRIM === pat || TRIM === 32'd0),
+                      $sformatf("cycle %0d: TRIM %h whole, READY %b only with the pattern", c, TRIM, READY));
+                @(negedge CLK); #3; VDD_OK = 1'b1;
+                wait_ready(600.0, dt);
+                check(TRIM === pat && dt <= T_WAKE + TWK,
+                      $sformatf("cycle %0d: VDD_OK back, pattern read in %0.1f ns (TRIM %h)", c, dt, TRIM));
             end
         end
 

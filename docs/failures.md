@@ -335,3 +335,81 @@ model (tt) and column_mc (ss, 5 seeds) on 98b81d4's tree before and after the bi
   the figures hardly moved. Settled reference (`wake`): 4.853 -> 4.851 uA at tt, 3.099 -> 3.093 uA at ss,
   7.193 -> 7.211 uA at ff. model_settle: 1.85 -> 1.74 % at tt. `column_mc` at ss, 5 seeds: margin 20.28..21.48
   -> 20.23..21.44 %, 0 bit errors.
+
+## Supply keeper, level shifters, sense latch and the thin-oxide rule (2026-12-24)
+
+Runs named here: K1 (the record benches chk_lvlshift_keep and chk_supkeep_pk at five corners, on be59d25's tree)
+and K2 (the same on the final tree, the core extracted; build/k2); V1 (`wake_vdd` through signoff sim at five
+corners, 1 us and 1 ms ramps, final tree); X1 (`wake`, `prog`, `writeread` at ff and `wake` at sf through signoff
+sim, final tree, the core extracted); SL2 (chk_sae_load at ss and ff); R1 (two `column_mc` samples at ss rerun by
+hand with more probes, on be59d25's tree). "Design decks" are plain ngspice decks on the schematic netlists,
+made while the cells were reworked and not kept.
+
+- **KEEP_D never asserted hot** (find_supkeep_keepd_hot). With VCC up, NB (1/1, gate VDD) and its diode NBD
+  out-leaked the weak PB chain at ff and sf (125 C), so VB never rose and the VDD-domain shifters (BIAS_EN, PGM,
+  PROG_EN) followed their inputs at low VDD, up to 1.25 V (K1). Fix: the threshold is a stack of two PMOS diodes
+  (PD1, PD2) over two NMOS diodes (NBD1, NBD2), all 0.42/20, at the PB chain's current, mirrored by NB (0.46/20)
+  against the PB chain: |Vgs,p| + Vgs,n, so the sf and fs shifts cancel, and VB swings rail to rail. KEEP_D now
+  asserts at every corner and releases at 2.51 (tt), 2.88 (ss), 2.01 (ff), 2.06 (sf) and 2.83 V (fs) on a rising
+  VDD (K2). Left open: at 125 C the release is under DR6's 2.5 V (about -5 mV/K; a threshold with no reference
+  cannot hold 2.5 to 3.0 V from -40 to 125 C; ZTC-biased stacks and VCC-referenced ones were tried in design decks
+  and spread 1 V or more). The read at that VDD is right (V1, 1 ms ramp).
+- **PK drew over the keeper's budget in program mode** (find_supkeep_pk_current): 0.77 to 1.62 uA for the keeper
+  (K1). Cause: PK (0.42/20, gate VDD, source H) sees H - VDD = 2.4 V. Fix: a PMOS diode PKD (0.42/20) in PK's
+  source. The keeper draws 0.14 to 0.32 uA in program mode, KEEP_H at most 2.3 uV (K2). At ss and fs with VDD at
+  2.7 V the release (2.83 to 2.88 V) is above VDD, so KEEP_H holds program mode off there (VDD's minimum is 3.0 V).
+- **The sequencer read with VDD absent.** A wake with PD low while VDD ramps (the new bench `wake_vdd`): the
+  sequencer runs on VCC and read nothing of VDD, so it read the unpowered column at once and raised READY with
+  TRIM = 0, 16 bits wrong (design runs at tt and ss, 1 us and 10 us ramps). Fix: the keeper's VDD_OK (its GOOD,
+  brought into the core domain by 5 V gates) into the sequencer; VDD_OK low clears the read engine at once, as PD
+  high does, and a read starts only after VDD_OK has met a clock edge (rtl/rpsw_seq.sv; the logic bench's case 8).
+- **VDD good too early on a fast ramp.** With VDD_OK in, a 1 us VDD ramp still gave VDD_OK at VDD 0.92 V (ff) to
+  1.22 V (ss) and READY with 12 to 16 bits wrong: the PB chain (nA) cannot lift VB as fast as VDD rises, and VB low
+  reads as VDD good. Fix: CVB (MIM 5 x 5 um, VDD to VB), so VB follows a fast rise and KEEP_D holds until NB pulls
+  VB down after the ramp. On the keeper alone (design decks) VDD_OK stays under 40 uV below VDD = 1.9 V on 1 us and
+  1 ms ramps at nine process and temperature pairs. Found with it and left open: on a fast VDD fall CVB drags VB
+  low too, so VDD_OK stays high down to VDD = 0.2 to 0.7 V (1 us fall; `vdd_ok_fast_fall`).
+- **KEEP_H released after VDD_OK.** At ss on a 1 us ramp, KEEP_H was still at 2.08 V (the word lines held by NK)
+  200 ns after VDD_OK rose, so the read saw no cell current: 16 bits wrong (design run). Fix: VDD_OK = GOOD and KHN
+  (KEEP_H released), a NAND of 5 V gates on VCC (PV1, PV3, NV1, NV3). Then 0 bits wrong (V1).
+- **The co-simulation stops on a slow VDD_OK edge.** On 1 ms ramps ngspice stopped with "time reversal in Icarus
+  Shim VPI" at the instant VDD_OK crossed, with the clock held and with it running, with steps of 20 to 500 ns
+  (tt, ss, ff). VDD_OK now switches at once (a weak feedback pair PF, NF makes the NAND a Schmitt stage), which
+  alone did not cure it. Fix in the bench: on the 1 ms ramp the keeper's release is found on the drawn core alone
+  (no co-simulation) and the macro reads with VDD held 10 mV above it (benches/wake_vdd.sp says why that read is
+  the 1 ms ramp's).
+- **Shifter contention under the keeper** (find_lvlshift_keep_contention). With VCC up, IN high and KEEP high, NK
+  fought P8: 316 to 454 uA from H at VPP 5.4 V (K1). The fix first proposed (a PMOS gated by KEEP in series with
+  P7's and P8's sources) was not used: it left OUTB floating or low while KEEP is high, which turns the program
+  inhibit on through PMB. Fix: NS (10/0.5) in series with N4, gated by KB = not KEEP (PI, NI 0.42/1 on VHI), so N4
+  lets go of OUTB, P7 holds it at VHI and P8 stays off; NK 2/0.5, P7 0.42/0.5; NH (1/0.5, gate OUTB) holds OUT low.
+  The word-line shifter draws at most 16.6 nA from H and the VDD-domain shifter 5.9 nA from VDD with KEEP and IN
+  high (K2). Left open: the core's PROG_EN shifter reads 3.97 uA (ss) and 2.73 uA (sf) in chk_lvlshift_keep with
+  VPP at VDD, at VDD about 1.0 V on the falling ramp (H 1.01 V, under VCC), 0.74 uA at tt and under 0.12 uA
+  elsewhere, and at most 0.017 uA with VPP at 5.4 V (`lvlshift_core_keep_current`).
+- **Word lines lifted with VCC absent** (dr6_wordline_vcc_absent, 1.53 V at ff on a 1 us VPP-first rise). Read in
+  a design deck (schematic core and one word-line shifter): P8 carried femtoamperes there. Two causes: while H
+  leaves the well selector's dead zone (0.36 to 1.2 V in about 60 ns) OUT was lifted through P7's gate and NK's
+  Cgd before KEEP_H or anything else pulled it down; and `seq` integrated a fast fall of KEEP_H with the
+  trapezoidal rule and a largest step of tramp/50, so the peak moved with the step (0.21, 0.81, 1.66 V at 0.5, 1,
+  5 ns). Fix: the smaller P7 and NK and the holding NH above (0.08 to 0.18 V at five corners in the design deck,
+  1 us ramps); `seq` with Gear and tramp/100.
+- **Thin oxide, fourth attempt** (wake_thin_oxide; architecture, correction 5). Every node of the sense latch
+  overshoots its rails on its own edges: in `wake` at ff S reached 2.187 and -0.117 V, M 2.120 and -0.207 V, CKB
+  2.168 V (design run on be59d25's tree), and the shifters' INB 2.005 V. A switching thin node cannot be held to
+  zero overshoot, and the architecture asks 5 V devices wherever a node can see more than 1.98 V. Fix: the macro's
+  own VCC-domain cells are 5 V devices: the sense latch a master-slave latch of g5v0d10v5 at L = 0.5 with both
+  clocks' charge into M cancelled (the feedback stage the mirror of the input stage) and two MOS capacitors from S
+  to Q cancelling the output inverter's kick; the shifters' input inverters 4/0.5 and 2/0.5. The figure
+  (benches/thin.inc, in `wake`, `prog` and `writeread`) now takes the sequencer's pins against VCC and VSS, the
+  only thin devices left: 1.983 V at ff and sf in all three (X1), from 2.091 V; what is left is Q's own edge at
+  the sequencer's input (20 fF): 3.2 mV over VCC. Why it stays out of reach: at ff and sf VCC is the rule's 1.98
+  V, and any node that a CMOS stage drives overshoots its rail by its own edge (the kit's buf_2 driving a
+  shifter's input: +36 and -30 mV at ff, design deck). Not kept: an RC filter in Q (it only shrinks the excess).
+- **The new latch samples early at ss.** Its window lies before SAE's edge: at ss the hold figures are -1397 and
+  -459 ps and setup 1564 and 616 ps (chk_senselatch_hold, design run): safe for hold, and the 5 V PMOS (|Vtp| about
+  1.0 V on VCC 1.62 V) make the master slow. Wider master PMOS would move it; not tried.
+- **The shifter's OUT overshoots VHI.** When IN falls, OUT reaches 5.60 V with VHI at 5.4 V (5.555 V before),
+  through N5's Cgd: for an instant 5.6 V between P7's gate and drain (design deck; `lvlshift_out_overshoot`).
+- **SAE's load fell with the new latch.** 43.3 fF at ff and 36.8 fF at ss (SL2), against 67.9 fF: the
+  constraints now take 64 fF (flow/rpsw_seq.sdc).
