@@ -53,11 +53,11 @@ xrp vdd vcc vss h keep_h keep_d bias_en wlen0 wlen1 wlen2 wlen3 sae prog_en
 xarr votp vdd vss wl0 wl1 wl2 wl3 bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 fp otp_array
 + P0={P0} P1={P1} P2={P2} P3={P3} T0={P0} T1={P1} T2={P2} T3={P3} ILO=1u
 
-* KLU; Gear integration and a largest step of tramp/100: with the trapezoidal rule and tramp/50 a falling KEEP_H
-* taken in large steps gave word-line peaks that moved with the step (0.21 to 1.66 V at ff for one case as the
-* step went from 0.5 to 5 ns), not with the circuit.
+* KLU and Gear integration: with the trapezoidal rule a falling KEEP_H taken in large steps gave word-line peaks
+* that moved with the step (0.21 to 1.66 V at ff for one case as the step went from 0.5 to 5 ns), not with the
+* circuit; with Gear they stay put up to a 20 ns step.
 .options klu method=gear
-.tran {tramp/1000} {tstop} 0 {tramp/100}
+.tran {tramp/1000} {tstop} 0 {tramp/50}
 .save v(vdd) v(vcc) v(vpp) v(votp) v(fp) v(wl0) v(wl1) v(wl2) v(wl3)
 + @m.xpad.xclamp.xn1a.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xpad.xclamp.xn1b.msky130_fd_pr__nfet_g5v0d10v5[id]
 + @m.xpad.xclamp.xn1c.msky130_fd_pr__nfet_g5v0d10v5[id]
