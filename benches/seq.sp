@@ -55,7 +55,7 @@ xarr votp vdd vss wl0 wl1 wl2 wl3 bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 fp otp_array
 
 * KLU and Gear integration: with the trapezoidal rule a falling KEEP_H taken in large steps gave word-line peaks
 * that moved with the step (0.21 to 1.66 V at ff for one case as the step went from 0.5 to 5 ns), not with the
-* circuit; with Gear they stay put up to a 20 ns step.
+* circuit; with Gear and the shifter's holding NH they stay put up to a 20 ns step (a design deck of the shifter).
 .options klu method=gear
 .tran {tramp/1000} {tstop} 0 {tramp/50}
 .save v(vdd) v(vcc) v(vpp) v(votp) v(fp) v(wl0) v(wl1) v(wl2) v(wl3)

@@ -154,6 +154,14 @@ cleared. A read cut before the falling edge that decides the copy is never marke
 last whole word. A copy decided at that edge completes in the next high phase. TRIM is always the whole old or the
 whole new word, and READY is high only beside the new one (DR4).
 
+**VDD absent (VDD_OK, DR6).** The sequencer runs on VCC alone; VDD reaches it as VDD_OK, the supply keeper's
+VDD-good in the core domain (high once VCC is up, VDD is above the keeper's release and KEEP_H has let go of the
+word lines; a Schmitt stage of 5 V gates, so its edge is clean however slowly VDD moves). VDD_OK low clears the
+read engine at once, as PD high does, and keeps BIAS_EN low; a read starts only after VDD_OK has met a clock
+edge. A wake with PD low while VDD ramps up therefore reads once VDD is up, and READY never stands beside a TRIM
+that differs from the array (`wake_vdd`, "Power-up"). The keeper's release on a slow rise is 2.51 V (tt), 2.88 V
+(ss), 2.01 V (ff), 2.06 V (sf), 2.83 V (fs) (K2); on a 1 us rise VDD_OK waits for the end of the ramp.
+
 **Program mode (DR3, DR8).** With PD and PROG high (PROG synchronised in two flops), the sequencer enters program
 mode. PROG_EN rises ENTRY_CYC = 2 whole cycles after the entry edge, so at least two cycles after the read path
 went off, which PD high does at once. READY clears half a cycle before PROG_EN rises, and TRIM holds, so the next
@@ -170,13 +178,16 @@ stops the sequencer's registers whenever nothing below needs them; CLK then driv
 | PD falls, TRIM not valid (wake) | BIAS_EN rises | the read, until READY: 8.5 cycles at most; a clock stopped in a read holds the read where it is, bias and word line on |
 | PD falls, TRIM valid | nothing | two edges for PD's synchroniser, then the gate closes |
 | PD rises | read path off, the read cut short | a copy already decided: the next high phase |
+| VDD_OK falls | read path off, the read cut short (as PD rising) | a copy already decided: the next high phase |
+| VDD_OK rises, PD low, TRIM not valid | BIAS_EN rises | one edge for VDD_OK, then the read as on PD falling |
 | PROG rises with PD high | nothing | two edges of synchroniser, the entry edge and two cycles until PROG_EN |
 | PROG or PD falls in program mode | PROG_EN, PGM and the word line off | two edges of synchroniser and two cycles of exit hold before a read may start |
 | RST_N low | every register and TRIM cleared | one clock period while RST_N is low, so that the staging latches' clock gates start closed; they are never seen outside, but a simulation that never runs the clock can leave them at a latch's balance point |
 
 The logic bench (tests/logic) checks each of these on the RTL and the routed netlist: PD raised in every cycle of a
-read and PROG or PD dropped in every cycle of program mode, each with the clock stopped low for 2 us, the read and
-program outputs off within 10 ns, TRIM and READY held, and the next wake right (`logic`, S8).
+read, PROG or PD dropped in every cycle of program mode, each with the clock stopped low for 2 us, and VDD_OK low
+with PD low and dropped in every cycle of a read: the read and program outputs off within 10 ns, TRIM and READY
+held, READY only beside the whole pattern, and the next wake right (`logic`, C3).
 
 ![wake-up](wake_timing.png)
 

@@ -371,13 +371,16 @@ made while the cells were reworked and not kept.
   low too, so VDD_OK stays high down to VDD = 0.2 to 0.7 V (1 us fall; `vdd_ok_fast_fall`).
 - **KEEP_H released after VDD_OK.** At ss on a 1 us ramp, KEEP_H was still at 2.08 V (the word lines held by NK)
   200 ns after VDD_OK rose, so the read saw no cell current: 16 bits wrong (design run). Fix: VDD_OK = GOOD and KHN
-  (KEEP_H released), a NAND of 5 V gates on VCC (PV1, PV3, NV1, NV3). Then 0 bits wrong (V1).
-- **The co-simulation stops on a slow VDD_OK edge.** On 1 ms ramps ngspice stopped with "time reversal in Icarus
-  Shim VPI" at the instant VDD_OK crossed, with the clock held and with it running, with steps of 20 to 500 ns
-  (tt, ss, ff). VDD_OK now switches at once (a weak feedback pair PF, NF makes the NAND a Schmitt stage), which
-  alone did not cure it. Fix in the bench: on the 1 ms ramp the keeper's release is found on the drawn core alone
-  (no co-simulation) and the macro reads with VDD held 10 mV above it (benches/wake_vdd.sp says why that read is
-  the 1 ms ramp's).
+  (KEEP_H released), a NAND of 5 V gates on VCC (PV1, PV3, NV1, NV3). Then 0 bits wrong (design run, the macro on
+  the 1 us ramp at ss, before the co-simulation's stops below).
+- **The co-simulation stops where VDD_OK switches.** With the macro on the ramp, ngspice stopped with "time
+  reversal in Icarus Shim VPI" at the instant VDD_OK crossed: on 1 ms ramps with the clock held and running, at
+  steps of 20 to 500 ns (tt, ss, ff), and on 1 us ramps at every corner at 0.5 ns steps. Neither a Schmitt stage on
+  VDD_OK (PF, NF: its edge is now clean however slowly VDD moves, which the product keeps), nor a 5 ns bridge delay,
+  nor the route's 40 fF on VDD_OK in the co-simulation wrapper (kept: it is the wire), nor no delay inside d_cosim
+  (that broke ordinary wakes) cured it in every case. Fix in the bench: the keeper's VDD_OK is found on the drawn
+  core alone on each ramp (no co-simulation), and the macro reads with VDD held 10 mV above the VDD where it rose
+  (at most the corner's vdd); benches/wake_vdd.sp says why that read is the ramp's.
 - **Shifter contention under the keeper** (find_lvlshift_keep_contention). With VCC up, IN high and KEEP high, NK
   fought P8: 316 to 454 uA from H at VPP 5.4 V (K1). The fix first proposed (a PMOS gated by KEEP in series with
   P7's and P8's sources) was not used: it left OUTB floating or low while KEEP is high, which turns the program

@@ -124,7 +124,7 @@ runs on copies. Each is kept as a row, a record or an open item of the project.
 | # | finding | fix | shown by | figures and run | status |
 |---|---|---|---|---|---|
 | RC1 | unselected bit lines float in program mode: a blank cell beside a programmed one keeps nearly 4 V | program inhibit in progdrv: MPH1 (gate PMB, program mode, from a new PROG_EN shifter to VDD) over MPH2 (gate EN) holds every bit line not being programmed at VDD | `prog` (0xFF into byte 1, then 0x5A into byte 2) and `writeread` print the largest VOTP - BL on an unselected cell while its word line is at 4 V or more in program mode, with blank cells at 10 nA on the odd bit lines and 1 uA on the even ones; rows prog_unselected_stress and writeread_unselected_stress (at most 2.0 V); planted fault inhibit_wrong_phase | 1.50 to 1.80 V at every corner, that is VPP - VDD, for the 10 nA and the 1 uA cells alike (S4); the planted fault fails prog_unselected_stress (S4, faults; 5.45 V at ff in a design run, docs/failures.md) | closed |
-| RC2 | a thin-oxide device sees 2.16 V at every wake at ff | SN's and PR's devices in 5 V oxide (load pair MPR/MPL 4/4); the SN hold MNS weak (0.42/2); three attempts recorded in docs/failures.md | row wake_thin_oxide on `wake`: span of VCC, VSS and every node that thin devices share with 5 V ones (each latch's A, each shifter's INB) | 1.925 V at tt, 1.819 V at ss, 1.812 V at fs; 2.084 V at ff and 2.087 V at sf, where VCC itself is 1.98 V (S4); on the final tree 1.917, 1.829, 1.777, 2.090 and 2.089 V (W7); 2.186 V at ff while the latch's master gate was at L = 0.5 (S6) | open at ff and sf (`runpadswitch:spec:wake_thin_oxide`): the remaining overshoot is the thin gates' own switching on fast edges; the owner of the architecture is asked how the rule counts it |
+| RC2 | a thin-oxide device sees 2.16 V at every wake at ff | SN's and PR's devices in 5 V oxide (load pair MPR/MPL 4/4); the SN hold MNS weak (0.42/2); in the fourth attempt every core-supply device of the macro's own cells in 5 V oxide (the sense latch, a master-slave latch with balanced clock charge; the shifters' input inverters); the four attempts in docs/failures.md and in the row's out_of_reach | rows wake_thin_oxide, prog_thin_oxide and writeread_thin_oxide (benches/thin.inc, RC10) | before the fourth: 2.091 V at ff and 2.088 V at sf (S8); after it 1.983 V at ff and sf (X1; C3 below), what is left being the latch's Q at the sequencer's input, 3.2 mV over VCC on its own edge | open at ff and sf after four attempts: at those corners VCC is the rule's 1.98 V, and every node that a CMOS stage drives overshoots its rail by its own edge |
 | RC3 | the sense margin under mismatch left out the comparator | `column_mc` finds each amplifier's trip current (a test current into BL, 0 to 12 uA and back in 1 us each way, the mean of the two crossings of the latch's input inverter) | rows column_trip_margin (at least 20 % at every corner) and column_trip_sigma (sigma / mean of amplifier 0's trip margin over 30 seeds at ss and ff, at most 1 / 4.5); `make mismatch` | trip margin 21.2 to 40.8 % at the corners; sigma / mean 0.161 at ss and 0.147 at ff, so the mean lies 6.2 and 6.8 sigma from the nearer cell level; the smallest trip margin in 240 amplifiers 14.7 % at ss (S4, M2). A run with a 4 us ramp moved the trip current at tt by 0.04 uA (design run, not kept) | closed; 20 % under mismatch stays open with DR13 |
 | RC4 | leaf schematics were written from device lists | each leaf redrawn in xschem with wires, signal flow left to right, supplies at the top, VSS at the bottom, reasons beside the devices; tools/schematics and its CI check removed | reading; each redrawn cell's netlist compared with the grid schematic's (ports, devices, terminals, sizes) | 0 differences in all ten cells (the eight unchanged cells against e012b7b's; senseamp and progdrv against netlists of their new device lists, senseamp once more at its final sizes) | closed |
 | RC5 | the ESD rows could not be judged as locked | the locked rows carry their reason; make esd-check and its CI step removed | `signoff run` judges esd_pad, esd_rail and the 2 kV stretch rows | pad 5.26 to 6.23 V and rail 0.13 to 0.24 V at 1 kV; 6.81 V and 0.33 V at 2 kV (S4) | closed |
@@ -133,15 +133,13 @@ runs on copies. Each is kept as a row, a record or an open item of the project.
 
 Found while the leaf schematics were drawn (notes on cells that the drawing left unchanged), each settled by a run
 since:
-- the level shifter's contention when KEEP and IN are high together (`find_lvlshift_keep_contention`; K1): real. With
-  VCC up, an input high and VDD under the keeper's release (1.84 to 2.71 V by corner), a shifter on H draws 316 to
-  454 uA from H at VPP 5.4 V (8 to 32 uA with VPP = VDD), its outputs held low (word lines at most 0.04 V, pass pair
-  off). No row of the specification runs that supply state; the fix (a 5 V PMOS in series with the sources of P7
-  and P8, gated by KEEP) touches the drawn core and all 14 shifters and stays open.
-- the keeper's PK conducting whenever H exceeds VDD + |Vtp| (`find_supkeep_pk_current`; K1): real. In program mode the
-  keeper draws 0.77 to 1.62 uA against the architecture's 0.5 uA budget; KEEP_H stays at most 2.7 uV. Open.
-- found by the same run: KEEP_D is never asserted at ff and sf, 125 C (`find_supkeep_keepd_hot`): the VDD-domain
-  shifters follow their inputs at low VDD (up to 1.25 V), against DR6's every corner. Open.
+- the level shifter's contention when KEEP and IN are high together (`find_lvlshift_keep_contention`; K1): real.
+  With VCC up, an input high and VDD under the keeper's release, a shifter on H drew 316 to 454 uA from H at VPP
+  5.4 V, its outputs held low. Fixed (below, "The keeper and the shifters reworked"): 16.6 nA at most (K2).
+- the keeper's PK conducting whenever H exceeds VDD + |Vtp| (`find_supkeep_pk_current`; K1): real, 0.77 to 1.62 uA
+  in program mode against the 0.5 uA budget. Fixed: 0.14 to 0.32 uA (K2).
+- found by the same run: KEEP_D never asserted at ff and sf, 125 C (`find_supkeep_keepd_hot`). Fixed: KEEP_D
+  asserts at every corner (K2); its release at 125 C stays under DR6's 2.5 V (`keeper_release_hot`, open).
 - the clamp's on-time following the NMOS threshold (`find_esdclamp_ontime_vth`; B1): real, fixed. With N2A 1/0.5
   the on-time with VPP held at 5.5 V was 598 ns (sf, res and cap low, 125 C) to 1415 ns (fs, res and cap high, -40 C), its
   shortest under the architecture's 0.8 us; N2A is now 0.42/8, ratioed against P3A, so the first stage trips at 2.44 to 2.72 V and the on-time is
@@ -216,8 +214,8 @@ built"), read on c05df6a with a clean-clone CI run of it.
 |---|---|---|---|---|---|
 | RC8 | the read path stayed on after READY, and PD or PROG acted only through the clock | rtl/rpsw_seq.sv: BIAS_EN is PD low, TRIM not valid and no program activity; PD high clears the read engine at once (no clock edge); PROG_EN, PGM and the program word lines are gated by the raw PD and PROG; the copy is decided once, after the last strobe, so a read cut short is never marked valid; the clock gate runs only while a read, a synchroniser or program mode needs it (architecture, correction 6) | logic bench: PD raised in every cycle 0 to 10 of a read, early and late, the clock running on or stopped low for 2 us; PROG or PD dropped in every cycle 0 to 9 of program mode, early and late, the clock stopped for 2 us; the read path off and the clock gated with PD low and TRIM valid; on the RTL and the routed netlist. Rows idle_current, idle_bits, idle_false_programs (`idle`: PD low, TRIM valid, clock running, the routed sequencer on transistors, every corner) | outputs off within 10 ns, TRIM and READY held, the next wake right: 0 failures in 991 checks, RTL and routed (S8); PD or PROG to any read or program output at most 1.99 ns at the slow corner (FL2); idle current 0.381 (tt) to 1.678 uA (ff) against 141.8 uA at tt before, TRIM right and no cell changed (S8) | closed |
 | RC9 | the power rows could not be judged in CI's time | KLU out of the power decks (it held the step at 0.3 ns); `pd`, `idle` and `seqpd` settle with the clock held and average 10 whole clock periods with it running; Gear in those three; minutes at most 30 for every bench | the profile T2 (below) and each deck's CPU time alone (T3); S8's time; CI's time on a clean clone | below | closed |
-| RC10 | the thin-oxide figure came from the wake alone | one include over every thin device in `wake`, `prog` and `writeread` | not built | | open (`rc10_thin_oxide_prog_writeread`) |
-| RC11 | in two mismatch seeds the reference current is disturbed late in the read | find the disturbance, print those seeds' strobe margin | not built | | open (`rc11_reference_disturbed`) |
+| RC10 | the thin-oxide figure came from the wake alone | one include, benches/thin.inc, in `wake`, `prog` and `writeread`: every terminal pair of every thin device over the same devices. With the fourth attempt of RC2 the macro's own cells hold none, so the figure is the span of each sequencer pin that the macro drives or loads (Q0..Q7, BIAS_EN, WLEN0..3, SAE, PGM0..7, PROG_EN) against VCC and VSS, the sequencer's cells being thin; Q carries the 20 fF of one sequencer input with its wire | rows wake_thin_oxide (the specification's), prog_thin_oxide and writeread_thin_oxide (the project's own), at most 1.98 V at every corner | ff: 1.983 V (wake), 1.982 V (prog), 1.983 V (writeread); sf: 1.983 V (wake) (X1); every corner in C3 | built; the three rows stand open at ff and sf with RC2 |
+| RC11 | in two mismatch seeds the reference current is disturbed late in the read | none needed: read, then a figure added. Seeds 1 and 22 at ss rerun with the IREF line and amplifier 0's PR probed (R1): 2 to 4 ns after WLEN3 and SAE switch at 250 ns (byte 3, 0xA5 after 0x5A: every sense node flips), PR dips by 15.4 and 16.6 mV (SN's swing through MPL's Cgd) and the IREF line by 2.0 mV (through MNR's Cgd), so the reference falls to 0.903 of its final value at 254 ns; it is back within 1.2 % at byte 3's strobe (299 ns). bias_settle_ns counts that dip, which the strobes never see. `column_mc` now prints iref_strobe_dev_pct, the reference's largest deviation at the four strobes | `column_mc` (every run and every seed) | seeds 1 and 22: margin at the strobes 21.3 and 20.6 %, reference 0.9 % and 1.2 % off at byte 3's strobe (R1); iref_strobe_dev_pct over 30 seeds in M3 | closed |
 | RC12 | clock and digital inputs came from ideal sources | benches/macro.inc drives CLK, RST_N, PD, PROG, PA, PDIN and PWE through the kit's buf_2 (the driving cell of the sequencer's constraints) on a supply of their own at VCC's level, so the figures hold the macro's current alone; `seqpd` does the same; every macro bench ran again | every row of S8 (`wake`, `prog`, `writeread`, `io_read`, `pd`, `active`, `idle`) | wake 422.6 ns (ss), 0 bits wrong; active 263.5 uA at tt (S8). `column_mc` and the model's column decks drive the sequencer's outputs (BIAS_EN, WLEN, SAE), not the macro's inputs, and still do so from sources with 0.2 ns edges; H1 and H2 ran SAE through buf_2 | closed for the macro's inputs |
 
 Where the power decks' time goes (T2, tt, before the windows were cut from 20 to 10 periods; ngspice's own counts):
