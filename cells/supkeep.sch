@@ -532,7 +532,7 @@ N 4920 -370 4920 -340 {lab=GBC}
 N 4920 -340 4920 -290 {lab=GBC}
 N 4920 -340 5120 -340 {lab=GBC}
 N 5120 -340 5280 -340 {lab=GBC}
-C {lab_wire.sym} 5020 -340 0 0 {name=l95 lab=GBC}
+C {lab_wire.sym} 4960 -340 0 0 {name=l95 lab=GBC}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 5100 -440 0 0 {name=PF W=0.42 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 5080 -440 0 0 {name=l88 lab=VDD_OK}

@@ -75,6 +75,19 @@ Every figure names its run:
   four at a time on 8 cores, CPU time by /usr/bin/time, 2026-12-24 01:31 UTC onwards: the CPU minutes below.
 - **C2**: CI (`bash .ci/run`) on a fresh clone of 1b1cf49 with an empty HOME, 2026-12-24 01:55 to 02:19 UTC: exit 0,
   padsw_core SIGNOFF PASS, runpadswitch SIGNOFF OPEN (44 of 45 rows, 4 of 4 faults); times below.
+- **K2**: the record benches chk_lvlshift_keep (`--at vppm=0,1`) and chk_supkeep_pk (`--at vddp=3.0,2.7`) at the
+  five corners, 2026-12-24 04:37 to 04:55 UTC, on the tree committed next as 009d0e5 (the drawn core extracted; run
+  folders build/k2, not committed). **SL2**: chk_sae_load at ss and ff, 04:20 UTC, the same tree.
+- **X1**: `signoff sim signoff/runpadswitch.toml wake`, `prog` and `writeread` at ff and `wake` at sf, 2026-12-24
+  04:30 UTC, on the tree committed next as 009d0e5, before the co-simulation wrapper's load on VDD_OK (371cfb1), which
+  none of them moves (VDD_OK stays high in them).
+- **V1**: `signoff sim signoff/runpadswitch.toml wake_vdd --at tramp=1e-6,1e-3` at the five corners, 2026-12-24
+  05:12 to 05:19 UTC, on the tree committed next as c3602c7 (build/v1, not committed).
+- **R1**: `column_mc` samples 1 and 22 at ss (CI's seeds), their decks from a sign-off run on be59d25's tree rerun
+  by hand with the IREF line and amplifier 0's PR saved, 2026-12-24 03:00 UTC.
+- **FL3**: the flow run of `make build`, 2026-12-24 04:23 UTC, on the tree committed as 009d0e5 (docs/flow.md).
+- **M3**: `make mismatch`, 2026-12-24 04:46 UTC on 009d0e5, recorded in runs/mismatch.txt (M2's record is
+  replaced). **Q3**: `make seq`, 2026-12-24 05:07 UTC on 371cfb1, recorded in runs/seq.txt (Q2's is replaced).
 - **FL2**: `make flow` on 58dd855's tree, 2026-12-23 23:57 UTC (docs/flow.md). **SL1**: `signoff sim
   records/runpadswitch.toml chk_sae_load` at the five corners, 2026-12-23 23:30 UTC (SAE's load). **H2**: `signoff
   sim records/runpadswitch.toml chk_senselatch_hold_col --at tsk=-0.25e-9` at the five corners, 2026-12-24 00:15
@@ -217,6 +230,28 @@ built"), read on c05df6a with a clean-clone CI run of it.
 | RC10 | the thin-oxide figure came from the wake alone | one include, benches/thin.inc, in `wake`, `prog` and `writeread`: every terminal pair of every thin device over the same devices. With the fourth attempt of RC2 the macro's own cells hold none, so the figure is the span of each sequencer pin that the macro drives or loads (Q0..Q7, BIAS_EN, WLEN0..3, SAE, PGM0..7, PROG_EN) against VCC and VSS, the sequencer's cells being thin; Q carries the 20 fF of one sequencer input with its wire | rows wake_thin_oxide (the specification's), prog_thin_oxide and writeread_thin_oxide (the project's own), at most 1.98 V at every corner | ff: 1.983 V (wake), 1.982 V (prog), 1.983 V (writeread); sf: 1.983 V (wake) (X1); every corner in C3 | built; the three rows stand open at ff and sf with RC2 |
 | RC11 | in two mismatch seeds the reference current is disturbed late in the read | none needed: read, then a figure added. Seeds 1 and 22 at ss rerun with the IREF line and amplifier 0's PR probed (R1): 2 to 4 ns after WLEN3 and SAE switch at 250 ns (byte 3, 0xA5 after 0x5A: every sense node flips), PR dips by 15.4 and 16.6 mV (SN's swing through MPL's Cgd) and the IREF line by 2.0 mV (through MNR's Cgd), so the reference falls to 0.903 of its final value at 254 ns; it is back within 1.2 % at byte 3's strobe (299 ns). bias_settle_ns counts that dip, which the strobes never see. `column_mc` now prints iref_strobe_dev_pct, the reference's largest deviation at the four strobes | `column_mc` (every run and every seed) | seeds 1 and 22: margin at the strobes 21.3 and 20.6 %, reference 0.9 % and 1.2 % off at byte 3's strobe (R1); iref_strobe_dev_pct over 30 seeds in M3 | closed |
 | RC12 | clock and digital inputs came from ideal sources | benches/macro.inc drives CLK, RST_N, PD, PROG, PA, PDIN and PWE through the kit's buf_2 (the driving cell of the sequencer's constraints) on a supply of their own at VCC's level, so the figures hold the macro's current alone; `seqpd` does the same; every macro bench ran again | every row of S8 (`wake`, `prog`, `writeread`, `io_read`, `pd`, `active`, `idle`) | wake 422.6 ns (ss), 0 bits wrong; active 263.5 uA at tt (S8). `column_mc` and the model's column decks drive the sequencer's outputs (BIAS_EN, WLEN, SAE), not the macro's inputs, and still do so from sources with 0.2 ns edges; H1 and H2 ran SAE through buf_2 | closed for the macro's inputs |
+
+## The keeper, the shifters and the sense latch reworked
+
+The findings on the supply keeper and the level shifters (K1), DR6's word lines, RC2's fourth attempt, RC10, RC11
+and the stale mismatch record, each with its fix and the run that shows it. A bench the work needed is new:
+`wake_vdd`, a wake with PD low while VDD ramps up (VCC up, VPP at VDD, 1 us and 1 ms ramps), with four rows of the
+project's own at every corner.
+
+| item | fix | shown by | figures and run | status |
+|---|---|---|---|---|
+| KEEP_D never asserted at ff and sf, 125 C (`find_supkeep_keepd_hot`) | VDD threshold from a stack of PMOS and NMOS diodes (PD1, PD2, NBD1, NBD2, 0.42/20) at the PB chain's current, mirrored by NB against it | chk_lvlshift_keep (record) | KEEP_D released at 2.51 (tt), 2.88 (ss), 2.01 (ff), 2.06 (sf), 2.83 V (fs) on a rising VDD and set at 2.36, 2.75, 1.85, 1.84, 2.73 V on a falling one, 9 mV/us (K2) | closed; the release under DR6's 2.5 V at 125 C stays open (`keeper_release_hot`) |
+| PK over the keeper's 0.5 uA in program mode (`find_supkeep_pk_current`) | PMOS diode PKD in PK's source | chk_supkeep_pk (record) | the keeper 0.14 to 0.32 uA, KEEP_H at most 2.3 uV (K2), against 0.77 to 1.62 uA (K1) | closed |
+| NK against P8 with KEEP and IN high (`find_lvlshift_keep_contention`) | NS in series with N4, gated by KB = not KEEP, so P7 holds OUTB and P8 stays off; NH holds OUT; NK 2/0.5, P7 0.42/0.5; the input inverter in 5 V devices (RC2) | chk_lvlshift_keep (record) | from H at most 16.6 nA (word-line shifter), from VDD at most 5.9 nA (VDD-domain shifter), at every corner with VPP at VDD and at 5.4 V (K2), against 316 to 454 uA (K1); the core's shifter up to 3.97 uA at VDD 1.0 V with VPP at VDD (K2) | closed for the 13 read-path shifters; the core's shifter at low VDD open (`lvlshift_core_keep_current`) |
+| a wake with PD low while VDD ramps up | VDD_OK from the keeper (GOOD and KEEP_H released, a Schmitt NAND of 5 V gates on VCC) into the sequencer, which holds and clears its read while it is low; CVB (50 fF, VDD to VB) so that a fast rise reads as VDD low | `wake_vdd`: rows wake_vdd_ready_bad_bits, wake_vdd_bits, wake_vdd_ready, wake_vdd_false_programs at 1 us and 1 ms, every corner; logic bench case 8 | 0 bits wrong, READY up 428 ns after VDD_OK, no cell changed, at every corner and both ramps; VDD_OK rose at 2.49 (tt), 2.87 (ss), 1.99 (ff), 2.02 (sf), 2.82 V (fs) on the 1 ms ramp and at the end of the 1 us ramp (V1); logic bench 1123 checks, 0 failures, RTL and routed (C3) | closed |
+| word lines above 0.3 V while VCC is absent, VPP first in 1 us (`dr6_wordline_vcc_absent`) | cause read from the transient: OUT lifted through P7's gate and NK's Cgd as H left the well selector's dead zone, and the trapezoidal rule at tramp/50 in `seq`; smaller P7 and NK, NH; `seq` with Gear | `make seq`, all 24 cases, the routed sequencer held in reset | Q3 below | Q3 below |
+| thin oxide, fourth attempt (RC2, RC10) | the macro's own core-supply cells in 5 V devices; benches/thin.inc in `wake`, `prog`, `writeread` | rows wake_thin_oxide, prog_thin_oxide, writeread_thin_oxide | 1.983 V at ff and sf (X1), what is left being Q's own edge at the sequencer's input | open at ff and sf (RC2) |
+| the mismatch record made before the sense latch changed (`mismatch_record_stale`) | `make mismatch` on the final latch | runs/mismatch.txt (M3) | ss: 0 bits, reference margin 18.9 to 22.2 %, trip margin 14.7 to 21.1 %, sigma / mean 0.126; ff: 0 bits, 22.1 to 27.4 %, 21.1 to 29.5 %, 0.107; the reference at the strobes within 6.1 % (ss) and 3.8 % (ff) of its final value (M3) | closed; DR13's 20 % under mismatch stays open (`sense_margin_mismatch`) |
+| SAE's load | the all-5 V latch loads SAE less | chk_sae_load (record) | 43.3 fF at ff, 36.8 fF at ss (SL2); the constraints take 64 fF (FL3) | closed |
+
+Found on the way and open (signoff/pending): VDD_OK and KEEP_D stay as for VDD up on a fast VDD fall until VDD is
+down to 0.2 to 0.7 V (`vdd_ok_fast_fall`, design decks of the keeper); the shifter's OUT reaches 5.60 V with VHI
+at 5.4 V through N5's Cgd (`lvlshift_out_overshoot`, design deck).
 
 Where the power decks' time goes (T2, tt, before the windows were cut from 20 to 10 periods; ngspice's own counts):
 
