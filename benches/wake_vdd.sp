@@ -1,9 +1,9 @@
 wake_vdd: a wake with PD low while VDD ramps up, whole macro
 * VCC is up from the start; RST_N is released after the clock's first period and PD is low throughout, so the
 * sequencer wants to read at once. VDD is 0 V and ramps to the corner's vdd in tramp (param tramp: 1 us or 1 ms),
-* with VPP at VDD (an input at rest). Until VDD is above the supply keeper's release, KEEP_D holds
-* the VDD-domain shifters (BIAS_EN, PGM, PROG_EN) low and KEEP_H the word lines, and the keeper's VDD_OK holds the
-* sequencer's read: READY must never rise with a TRIM that differs from the array, and no cell may change.
+* with VPP at VDD (an input at rest). Until VDD is above the supply keeper's release, KEEP_D holds the VDD-domain
+* shifters (BIAS_EN, PGM, PROG_EN) low and KEEP_H the word lines, and the keeper's VDD_OK holds the sequencer's
+* read: READY must never rise with a TRIM that differs from the array, and no cell may change.
 * Pattern 0xA55A0FF0, as in wake.
 * Runs (benches/wake_vdd_post.sh, the post script, makes the second and the third):
 * 1. the deck's own run: a wake at the corner's vdd (VDD held, PD low, the clock from 50 ns, 2 us);
@@ -21,10 +21,10 @@ wake_vdd: a wake with PD low while VDD ramps up, whole macro
 * Figures (the post script prints the judged ones):
 *   ready_bad_bits   the most TRIM bits that differ from the pattern at any time point with READY high, over the
 *                    runs (0: READY only ever beside the array's contents)
-*   bit_errors       bits that differ from the pattern at the end of the last run (the read after the release)
-*   ready_end        READY then (1: high)
-*   false_programs   cells whose state changed (array model), over the runs
-*   vdd_ok_v         VDD when VDD_OK first rose on the ramp (run 2)
+*   bit_errors       bits that differ from the pattern at the end of run 1 or run 3, the more of the two
+*   ready_end        READY at the end of both runs (1: high in both)
+*   false_programs   cells whose state changed (array model), over runs 1 and 3
+*   vdd_ok_v         VDD when VDD_OK first rose on the ramp (run 2); vdd_held_v the VDD of run 3
 *   t_ready_ns       the start of run 3 to READY
 .param P0=240 P1=15 P2=90 P3=165
 .param T0=240 T1=15 T2=90 T3=165

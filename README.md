@@ -17,7 +17,8 @@ for the latches and the sequencer; -40 to 125 C.
  VPP pad ──┬────────────────────────────── padswitch ───────────────────────────────┐
            │  esdclamp: N1 1500/0.5, RC detector on H, VDD-present hold ── G1 ──┐    │
            │  wellsel:  H = max(VPP, VDD) for every floating n-well             │    │
-           │  supkeep:  KEEP_H, KEEP_D hold every enable off without VCC or VDD  │    │
+           │  supkeep:  KEEP_H, KEEP_D hold every enable off without VCC or VDD; │    │
+           │            VDD_OK (VCC domain) holds the sequencer's read           │    │
            │  lvlshift: PROG_EN (VCC) → PH (H)                                   │    │
            │  pullup:   C1, C2 apart with dead time; P10 VDD → VOTP; rail cap    │    │
            └─ passpair: VPP ─ P1 (gate C1) ─ P2 (gate G1) ─────────────────────────┼──► VOTP
@@ -26,7 +27,7 @@ for the latches and the sequencer; -40 to 125 C.
             lvlshift ×14: BIAS_EN → VDD, WLEN0..3 → H = WL0..3,   │      OTP array   │
                           PGM0..7, PROG_EN → VDD                  │   4 WL × 8 BL ◄─┘
             readcol: 8 × (senseamp BLk → SNk → senselatch → Qk; progdrv and inhibit on BLk)
- rpsw_seq (SystemVerilog, VCC): CLK RST_N PD PROG PA PDIN PWE, Q0..7
+ rpsw_seq (SystemVerilog, VCC): CLK RST_N PD PROG PA PDIN PWE, Q0..7, VDD_OK
             → BIAS_EN WLEN0..3 SAE PGM0..7 PROG_EN, TRIM[31:0] READY
 ```
 
@@ -146,9 +147,10 @@ and 4 of 4 faults caught (docs/review.md gives each power deck's CPU minutes).
 
 ## What is open
 
-signoff/pending lists every item not met, with its figure and run; CI prints it. The specification's one open row
-is wake_thin_oxide. The project's own open items: DR13's 20 % margin under mismatch (`sense_margin_mismatch`), G1's
-lag on an ESD edge (`esd_g1_lag`), word lines while VCC is absent on a 1 us VPP-first ramp
-(`dr6_wordline_vcc_absent`), the thin-oxide span in `prog` and `writeread` (`rc10_thin_oxide_prog_writeread`), a
-late disturbance of the reference in two mismatch seeds (`rc11_reference_disturbed`), the mismatch record to be
-made again (`mismatch_record_stale`), and three findings on the keeper and the shifters (`find_*`, run K1).
+signoff/pending lists every item not met, with its figure and run; CI prints it. The specification's open row is
+wake_thin_oxide, with the project's prog_thin_oxide and writeread_thin_oxide beside it: 1.983 V at ff and sf
+against 1.98 V after four recorded attempts (docs/failures.md), the sense latch's output overshooting VCC by a few
+millivolts on its own edge at the sequencer's input. The project's own open items: DR13's 20 % margin under
+mismatch (`sense_margin_mismatch`), G1's lag on an ESD edge (`esd_g1_lag`), the keeper's release under 2.5 V at
+125 C (`keeper_release_hot`), VDD_OK on a fast VDD fall (`vdd_ok_fast_fall`), the core's shifter at low VDD
+(`lvlshift_core_keep_current`) and the shifter's output overshoot on H (`lvlshift_out_overshoot`).

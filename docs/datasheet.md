@@ -121,12 +121,15 @@ the five corners, 70 us at 125 C with resistors and capacitors high; faster rise
 
 | figure | value | mark, run |
 |---|---|---|
-| cells programmed in six supply orders, 1 us and 1 ms ramps, ss and ff | 0 in 24 cases | extracted, Q2 (the sequencer's outputs as stand-in buffers) |
-| word lines while VCC is absent, 1 ms ramps | at most 0.24 V | extracted, Q2 |
-| word lines while VCC is absent, VPP first in 1 us | up to 0.96 V (ss), 1.25 V (ff); 1.53 V at ff with the routed sequencer held in reset (one case, order 4) | extracted, Q2; the one case by hand on 5068756's tree |
+| a wake with PD low while VDD ramps up (VCC up, VPP at VDD), 1 us and 1 ms: TRIM bits unlike the array while READY is high, bits wrong once up, cells changed | 0, 0, 0 at every corner; READY 428 ns after VDD_OK | extracted, V1 |
+| VDD where VDD_OK rises, 1 ms ramp | 2.49 V (tt), 2.87 V (ss), 1.99 V (ff), 2.02 V (sf), 2.82 V (fs) | core, V1 |
+| cells programmed in six supply orders, 1 us and 1 ms ramps, ss and ff | see runs/seq.txt | extracted, Q3 |
+| word lines while VCC is absent | see runs/seq.txt | extracted, Q3 |
 
-The keeper holds the pass pair, word lines and bias off while VCC or VDD is missing; DR6 asks word lines under
-0.3 V while VCC is absent, which the fast (1 us) VPP-first order misses (signoff/pending, dr6_wordline_vcc_absent).
+The keeper holds the pass pair, word lines and bias off while VCC or VDD is missing, and its VDD_OK holds the
+sequencer's read until VDD is up ("Sequencer: timing and modes"). DR6 asks the VDD-domain shifters held while VDD
+is under 2.5 V; at 125 C the keeper lets go from 2.01 V (ff) and 2.06 V (sf) (K2; signoff/pending,
+keeper_release_hot), and the read there is right (V1).
 
 ## Sequencer: timing and modes
 
