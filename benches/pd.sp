@@ -23,6 +23,12 @@ vtset ntset 0 {tset}
 vrst rst_n 0 pwl(0 0 40n 0 40.2n {vcc})
 vpd pd 0 {vcc}
 vvpps vpp_src 0 {vdd}
+* The sense latches' slaves hold what the operating point leaves them, for SAE never rises here (no read): a
+* bistable loop that the DC solution may leave at its balance point, drawing current that no chip draws (noise
+* settles a real one at once; at sf the eight drew 50 uA from VCC, CI run C3). .nodeset starts each in one of its
+* two states (S high, SB low).
+.nodeset v(xdut.xrp.xcol.xsl0.s)={vcc} v(xdut.xrp.xcol.xsl0.sb)=0 v(xdut.xrp.xcol.xsl1.s)={vcc} v(xdut.xrp.xcol.xsl1.sb)=0 v(xdut.xrp.xcol.xsl2.s)={vcc} v(xdut.xrp.xcol.xsl2.sb)=0 v(xdut.xrp.xcol.xsl3.s)={vcc} v(xdut.xrp.xcol.xsl3.sb)=0
+.nodeset v(xdut.xrp.xcol.xsl4.s)={vcc} v(xdut.xrp.xcol.xsl4.sb)=0 v(xdut.xrp.xcol.xsl5.s)={vcc} v(xdut.xrp.xcol.xsl5.sb)=0 v(xdut.xrp.xcol.xsl6.s)={vcc} v(xdut.xrp.xcol.xsl6.sb)=0 v(xdut.xrp.xcol.xsl7.s)={vcc} v(xdut.xrp.xcol.xsl7.sb)=0
 
 * Gear integration: the mean over the window holds the clock edges' charge, which the trapezoidal rule with
 * its largest steps between edges undercounts (seqpd at ss: 0.898 uA against 0.991 uA with Gear and 0.992 uA with

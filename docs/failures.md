@@ -416,3 +416,9 @@ made while the cells were reworked and not kept.
   through N5's Cgd: for an instant 5.6 V between P7's gate and drain (design deck; `lvlshift_out_overshoot`).
 - **SAE's load fell with the new latch.** 43.3 fF at ff and 36.8 fF at ss (SL2), against 67.9 fF: the
   constraints now take 64 fF (flow/rpsw_seq.sdc).
+- **`seq`'s 1 ms cases slowed down.** After the rework, the 1 ms cases of `make seq` other than order 0 ran for
+  over 20 CPU minutes each at ss (order 0: 3 minutes; the 1 us cases 2 to 4 minutes), with Gear or the trapezoidal
+  rule, with or without KLU. For order 1 at ss, timed by hand: 49 s and 317 time points to 5.3 ms (VDD and VPP up,
+  VCC at 0.5 V of its ramp), not done after 6 minutes to 5.8 ms (VCC at 1.3 V): ngspice crawls while VCC crosses
+  the core's thresholds with VDD up. The cause is not read yet; the record (Q3) holds the 1 us cases only
+  (`seq_1ms_slow`).

@@ -137,7 +137,7 @@ runs on copies. Each is kept as a row, a record or an open item of the project.
 | # | finding | fix | shown by | figures and run | status |
 |---|---|---|---|---|---|
 | RC1 | unselected bit lines float in program mode: a blank cell beside a programmed one keeps nearly 4 V | program inhibit in progdrv: MPH1 (gate PMB, program mode, from a new PROG_EN shifter to VDD) over MPH2 (gate EN) holds every bit line not being programmed at VDD | `prog` (0xFF into byte 1, then 0x5A into byte 2) and `writeread` print the largest VOTP - BL on an unselected cell while its word line is at 4 V or more in program mode, with blank cells at 10 nA on the odd bit lines and 1 uA on the even ones; rows prog_unselected_stress and writeread_unselected_stress (at most 2.0 V); planted fault inhibit_wrong_phase | 1.50 to 1.80 V at every corner, that is VPP - VDD, for the 10 nA and the 1 uA cells alike (S4); the planted fault fails prog_unselected_stress (S4, faults; 5.45 V at ff in a design run, docs/failures.md) | closed |
-| RC2 | a thin-oxide device sees 2.16 V at every wake at ff | SN's and PR's devices in 5 V oxide (load pair MPR/MPL 4/4); the SN hold MNS weak (0.42/2); in the fourth attempt every core-supply device of the macro's own cells in 5 V oxide (the sense latch, a master-slave latch with balanced clock charge; the shifters' input inverters); the four attempts in docs/failures.md and in the row's out_of_reach | rows wake_thin_oxide, prog_thin_oxide and writeread_thin_oxide (benches/thin.inc, RC10) | before the fourth: 2.091 V at ff and 2.088 V at sf (S8); after it 1.983 V at ff and sf (X1; C3 below), what is left being the latch's Q at the sequencer's input, 3.2 mV over VCC on its own edge | open at ff and sf after four attempts: at those corners VCC is the rule's 1.98 V, and every node that a CMOS stage drives overshoots its rail by its own edge |
+| RC2 | a thin-oxide device sees 2.16 V at every wake at ff | SN's and PR's devices in 5 V oxide (load pair MPR/MPL 4/4); the SN hold MNS weak (0.42/2); in the fourth attempt every core-supply device of the macro's own cells in 5 V oxide (the sense latch, a master-slave latch with balanced clock charge; the shifters' input inverters); the four attempts in docs/failures.md | rows wake_thin_oxide, prog_thin_oxide and writeread_thin_oxide (benches/thin.inc, RC10) | before the fourth: 2.091 V at ff and 2.088 V at sf (S8); after it 1.983 V at ff and sf (X1; C3 below), what is left being the latch's Q at the sequencer's input, 3.2 mV over VCC on its own edge | open at ff and sf after four attempts: at those corners VCC is the rule's 1.98 V, and every node that a CMOS stage drives overshoots its rail by its own edge |
 | RC3 | the sense margin under mismatch left out the comparator | `column_mc` finds each amplifier's trip current (a test current into BL, 0 to 12 uA and back in 1 us each way, the mean of the two crossings of the latch's input inverter) | rows column_trip_margin (at least 20 % at every corner) and column_trip_sigma (sigma / mean of amplifier 0's trip margin over 30 seeds at ss and ff, at most 1 / 4.5); `make mismatch` | trip margin 21.2 to 40.8 % at the corners; sigma / mean 0.161 at ss and 0.147 at ff, so the mean lies 6.2 and 6.8 sigma from the nearer cell level; the smallest trip margin in 240 amplifiers 14.7 % at ss (S4, M2). A run with a 4 us ramp moved the trip current at tt by 0.04 uA (design run, not kept) | closed; 20 % under mismatch stays open with DR13 |
 | RC4 | leaf schematics were written from device lists | each leaf redrawn in xschem with wires, signal flow left to right, supplies at the top, VSS at the bottom, reasons beside the devices; tools/schematics and its CI check removed | reading; each redrawn cell's netlist compared with the grid schematic's (ports, devices, terminals, sizes) | 0 differences in all ten cells (the eight unchanged cells against e012b7b's; senseamp and progdrv against netlists of their new device lists, senseamp once more at its final sizes) | closed |
 | RC5 | the ESD rows could not be judged as locked | the locked rows carry their reason; make esd-check and its CI step removed | `signoff run` judges esd_pad, esd_rail and the 2 kV stretch rows | pad 5.26 to 6.23 V and rail 0.13 to 0.24 V at 1 kV; 6.81 V and 0.33 V at 2 kV (S4) | closed |
