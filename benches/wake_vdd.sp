@@ -6,7 +6,8 @@ wake_vdd: a wake with PD low while VDD ramps up, whole macro
 * read: READY must never rise with a TRIM that differs from the array, and no cell may change.
 * Pattern 0xA55A0FF0, as in wake.
 * Runs (benches/wake_vdd_post.sh, the post script, makes the second and the third):
-* 1. the deck's own run: a wake at the corner's vdd (VDD held, PD low, the clock from 50 ns, 2 us);
+* 1. the deck's own run: 10 ns only, so that the sign-off writes the whole deck (run.sp) for the third run (the
+*    wake at a held VDD is run 3; `wake` runs the macro at the corner's vdd);
 * 2. the drawn pad-switch core alone (its keeper; no sequencer) on the ramp: VDD 0 to 3.6 V in tramp x 3.6 / vdd,
 *    VPP at VDD, VCC up; it gives the VDD where VDD_OK first rises (on a 1 us ramp after the ramp's end, once NB
 *    has pulled VB down; on a 1 ms ramp at the keeper's release);
@@ -19,11 +20,11 @@ wake_vdd: a wake with PD low while VDD ramps up, whole macro
 * about 2.7 hours), and the sequencer's co-simulation stops with a time reversal when VDD_OK switches inside the
 * deck (seen on 1 us and 1 ms ramps at every corner, with the clock held and running, at steps from 0.5 to 500 ns).
 * Figures (the post script prints the judged ones):
-*   ready_bad_bits   the most TRIM bits that differ from the pattern at any time point with READY high, over the
-*                    runs (0: READY only ever beside the array's contents)
-*   bit_errors       bits that differ from the pattern at the end of run 1 or run 3, the more of the two
-*   ready_end        READY at the end of both runs (1: high in both)
-*   false_programs   cells whose state changed (array model), over runs 1 and 3
+*   ready_bad_bits   the most TRIM bits that differ from the pattern at any time point of run 3 with READY high
+*                    (0: READY only ever beside the array's contents)
+*   bit_errors       bits that differ from the pattern at the end of run 3
+*   ready_end        READY then (1: high)
+*   false_programs   cells whose state changed (array model) in run 3
 *   vdd_ok_v         VDD when VDD_OK first rose on the ramp (run 2); vdd_held_v the VDD of run 3
 *   t_ready_ns       the start of run 3 to READY
 .param P0=240 P1=15 P2=90 P3=165
@@ -42,7 +43,7 @@ wake_vdd: a wake with PD low while VDD ramps up, whole macro
 .param phase=1 vhold=0
 .param vh={phase > 1 ? vhold : vdd}
 .param tk=50n
-.param te=2u
+.param te={phase > 1 ? 2u : 10n}
 vclk1 clk clk2 pulse(0 {vcc} 2.5n 0.2n 0.2n 24.8n 50n 1)
 vclk2 clk2 0 pulse(0 {vcc} {tk + 2.5n} 0.2n 0.2n 24.8n 50n)
 vrst rst_n 0 pwl(0 0 40n 0 40.2n {vcc})

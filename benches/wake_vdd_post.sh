@@ -1,8 +1,8 @@
 #!/usr/bin/env bash
-# The wake_vdd bench's post script (see benches/wake_vdd.sp): after the deck's own run (run.sp in the run folder,
-# run.log, a wake at the corner's vdd), the drawn pad-switch core alone on the ramp (the models and cells of run.sp)
-# gives the VDD where VDD_OK first rises; then run.sp again with VDD held 10 mV above it (at most the corner's vdd).
-# Prints the judged figures over the runs; exits non-zero when a run fails or a figure is missing.
+# The wake_vdd bench's post script (see benches/wake_vdd.sp): after the deck's own short run (it leaves run.sp in
+# the run folder), the drawn pad-switch core alone on the ramp (the models and cells of run.sp) gives the VDD where
+# VDD_OK first rises; then run.sp again with VDD held 10 mV above it (at most the corner's vdd) for 2 us. Prints
+# the judged figures of that run; exits non-zero when a run fails or a figure is missing.
 set -euo pipefail
 : "${SIGNOFF_DIR:?}"
 cd "$SIGNOFF_DIR"
@@ -49,11 +49,10 @@ grep -qxF '.param phase=1 vhold=0' run.sp || die "run.sp has no phase line"
 sed "s/^\.param phase=1 vhold=0$/.param phase=2 vhold=$vhold/" run.sp > run3.sp
 spice run3.sp run3.log
 
-max() { awk -v a="$1" -v b="$2" 'BEGIN { print (a > b) ? a : b }'; }
-echo "ready_bad_bits = $(max "$(fig run_ready_bad_bits run.log)" "$(fig run_ready_bad_bits run3.log)")"
-echo "bit_errors = $(max "$(fig run_bit_errors run.log)" "$(fig run_bit_errors run3.log)")"
-echo "ready_end = $(awk -v a="$(fig run_ready_end run.log)" -v b="$(fig run_ready_end run3.log)" 'BEGIN { print (a < b) ? a : b }')"
-echo "false_programs = $(max "$(fig run_false_programs run.log)" "$(fig run_false_programs run3.log)")"
+echo "ready_bad_bits = $(fig run_ready_bad_bits run3.log)"
+echo "bit_errors = $(fig run_bit_errors run3.log)"
+echo "ready_end = $(fig run_ready_end run3.log)"
+echo "false_programs = $(fig run_false_programs run3.log)"
 echo "vdd_ok_v = $vok"
 echo "vdd_held_v = $vhold"
 echo "t_ready_ns = $(fig run_t_ready_ns run3.log)"
