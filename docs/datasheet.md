@@ -123,8 +123,9 @@ the five corners, 70 us at 125 C with resistors and capacitors high; faster rise
 |---|---|---|
 | a wake with PD low while VDD ramps up (VCC up, VPP at VDD), 1 us and 1 ms: TRIM bits unlike the array while READY is high, bits wrong once up, cells changed | 0, 0, 0 at every corner; READY 428 ns after VDD_OK | extracted, V1 |
 | VDD where VDD_OK rises, 1 ms ramp | 2.49 V (tt), 2.87 V (ss), 1.99 V (ff), 2.02 V (sf), 2.82 V (fs) | core, V1 |
-| cells programmed in six supply orders, 1 us and 1 ms ramps, ss and ff | see runs/seq.txt | extracted, Q3 |
-| word lines while VCC is absent | see runs/seq.txt | extracted, Q3 |
+| cells programmed in six supply orders, 1 us ramps, ss and ff | 0 in 12 cases | extracted, Q3 |
+| word lines while VCC is absent, six orders, 1 us ramps | at most 0.171 V (ss), 0.081 V (ff) | extracted, Q3 |
+| the same with 1 ms ramps | not run again since the rework (signoff/pending, seq_1ms_slow); 0.24 V at most before it | extracted, Q2 |
 
 The keeper holds the pass pair, word lines and bias off while VCC or VDD is missing, and its VDD_OK holds the
 sequencer's read until VDD is up ("Sequencer: timing and modes"). DR6 asks the VDD-domain shifters held while VDD

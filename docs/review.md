@@ -87,7 +87,8 @@ Every figure names its run:
   by hand with the IREF line and amplifier 0's PR saved, 2026-12-24 03:00 UTC.
 - **FL3**: the flow run of `make build`, 2026-12-24 04:23 UTC, on the tree committed as 009d0e5 (docs/flow.md).
 - **M3**: `make mismatch`, 2026-12-24 04:46 UTC on 009d0e5, recorded in runs/mismatch.txt (M2's record is
-  replaced). **Q3**: `make seq`, 2026-12-24 05:07 UTC on 371cfb1, recorded in runs/seq.txt (Q2's is replaced).
+  replaced). **Q3**: `make seq SEQ_TRAMPS=1e-6` (the twelve 1 us cases), 2026-12-24 06:04 to 06:17 UTC on 73941be, recorded in
+  runs/seq.txt (Q2's record is replaced).
 - **FL2**: `make flow` on 58dd855's tree, 2026-12-23 23:57 UTC (docs/flow.md). **SL1**: `signoff sim
   records/runpadswitch.toml chk_sae_load` at the five corners, 2026-12-23 23:30 UTC (SAE's load). **H2**: `signoff
   sim records/runpadswitch.toml chk_senselatch_hold_col --at tsk=-0.25e-9` at the five corners, 2026-12-24 00:15
@@ -105,7 +106,7 @@ Every figure names its run:
 | DR3 | program mode could not select a cell | `prog` programs 0xFF into byte 1 and 0x5A into byte 2 through the cell path; `writeread` programs 0xA55A0FF0 byte by byte and reads it back | drop 82.5 to 141.0 mV with 3.2 mA drawn, worst at sf; writeread bit errors 0 (S4) | closed |
 | DR4 | TRIM torn by a re-read or PD mid-read | logic bench raises PD in every cycle 0 to 10 of a read, early and late in the cycle, with the clock running on or stopped low for 2 us, around the real-number model, on the RTL and on the routed netlist; the copy is decided once, at the falling edge after byte 3's strobe, TRIM's latches take the four staging bytes in the next high phase and READY rises as they close | TRIM always the whole old or the whole new word, READY only beside the new one; 0 failures in 991 checks on the RTL and on the routed netlist (S8, `logic`) | closed |
 | DR5 | fast VPP edges fire the clamp, turn P1 on | `io` (pad switch, 2 ns edges both ways after the sweep); `io_read` (whole macro, 2 ns edges both ways during a read) | edge rail deviation 26.7 to 45.2 mV (`io`) and 29.1 to 67.1 mV (`io_read`), clamp current at most 5.6 uA, bits right, no false program (S4); G1 at most 0.11 V with VDD at 2.5 V on 2 ns edges (F1) | closed |
-| DR6 | VCC absent leaves the shifters undefined | supply keeper (supkeep) and the KEEP input of every level shifter; `make seq`: pad switch, read path and array, every core-domain input from a kit buf_2 on VCC at its reset level, six supply orders up and down, 1 us and 1 ms ramps, ss and ff | no cell programmed in any of the 24 cases; the rail never above the corner's VDD by more than 1.5 mV; highest word line 0.71 V (ss) and 0.29 V (ff) where VPP rises in 1 us before VDD, at most 0.22 V with 1 ms ramps (Q1, schematic); with the core extracted 0.96 V (ss) and 1.25 V (ff) there, at most 0.24 V with 1 ms ramps, no cell programmed (Q2); the clamp fires (about 1 A from the bench's ideal source) when VPP rises in 1 us before VDD, at most 0.75 uA with 1 ms ramps (Q1); keeper trips at VCC 0.88 to 1.25 V (F1), inside the corrected window of 0.8 to 1.5 V | no false program or rail fault closed; open: word lines above DR6's 0.3 V on a 1 us VPP-first rise (`dr6_wordline_vcc_absent`) |
+| DR6 | VCC absent leaves the shifters undefined | supply keeper (supkeep) and the KEEP input of every level shifter; `make seq`: pad switch, read path and array, the routed sequencer held in reset, six supply orders up and down, ss and ff; since the rework also VDD_OK into the sequencer and `wake_vdd` | with 1 us ramps no cell programmed, the highest word line while VCC is under 0.8 V 0.171 V (ss) and 0.081 V (ff) (Q3; 0.96 and 1.25 V in Q2); the keeper's VDD threshold asserts at every corner (K2); a wake with PD low while VDD ramps reads right at every corner, 1 us and 1 ms (V1); the 1 ms cases of `seq` are not run again (Q2 read at most 0.24 V with them, before the rework) | 1 us word lines closed; open: the 1 ms record (`seq_1ms_slow`) and the release under 2.5 V at 125 C (`keeper_release_hot`) |
 | DR7 | ESD: the OTP rail follows the pad before P2 turns off | `esd` prints min(C1 - VPP), max(VPP - G1) and the peak of VDD | rail at most 0.24 V at 1 kV and 0.33 V at 2 kV; C1 - VPP down to -1.02 V; VPP - G1 up to 5.17 V at 1 kV and 5.30 V at 2 kV; VDD peak at most 0.10 V at 1 kV (S4); rail at most 0.31 V over the crossed RC sweep (E2) | rail limit closed; G1 lags the pad by more than \|Vtp\| in the first nanoseconds (open, `esd_g1_lag`) |
 | DR8 | program entry and exit race the read path | `prog` enters program mode with PD and PROG rising together in the middle of a read; logic bench checks the order | false programs 0 at every corner; charge back into VDD 0.19 to 0.51 pC at entry (S4); dead time 0.94 to 1.49 ns at entry, 4.0 to 9.4 ns at exit (F1); PROG_EN two cycles after the read path is off, read path off two cycles after PROG_EN falls (S4, `logic`) | closed. The exit charge (8.2 to 9.5 pC, S4) is mostly the rail capacitance returning from VPP to VDD, not shoot-through |
 | DR9 | a reset while PD is low loses the trims | logic bench resets in every cycle 0 to 11 of a read with PD low | READY and the right pattern within 400 ns each time, RTL and routed netlist (S6, `logic`) | closed |
@@ -244,7 +245,7 @@ project's own at every corner.
 | PK over the keeper's 0.5 uA in program mode (`find_supkeep_pk_current`) | PMOS diode PKD in PK's source | chk_supkeep_pk (record) | the keeper 0.14 to 0.32 uA, KEEP_H at most 2.3 uV (K2), against 0.77 to 1.62 uA (K1) | closed |
 | NK against P8 with KEEP and IN high (`find_lvlshift_keep_contention`) | NS in series with N4, gated by KB = not KEEP, so P7 holds OUTB and P8 stays off; NH holds OUT; NK 2/0.5, P7 0.42/0.5; the input inverter in 5 V devices (RC2) | chk_lvlshift_keep (record) | from H at most 16.6 nA (word-line shifter), from VDD at most 5.9 nA (VDD-domain shifter), at every corner with VPP at VDD and at 5.4 V (K2), against 316 to 454 uA (K1); the core's shifter up to 3.97 uA at VDD 1.0 V with VPP at VDD (K2) | closed for the 13 read-path shifters; the core's shifter at low VDD open (`lvlshift_core_keep_current`) |
 | a wake with PD low while VDD ramps up | VDD_OK from the keeper (GOOD and KEEP_H released, a Schmitt NAND of 5 V gates on VCC) into the sequencer, which holds and clears its read while it is low; CVB (50 fF, VDD to VB) so that a fast rise reads as VDD low | `wake_vdd`: rows wake_vdd_ready_bad_bits, wake_vdd_bits, wake_vdd_ready, wake_vdd_false_programs at 1 us and 1 ms, every corner; logic bench case 8 | 0 bits wrong, READY up 428 ns after VDD_OK, no cell changed, at every corner and both ramps; VDD_OK rose at 2.49 (tt), 2.87 (ss), 1.99 (ff), 2.02 (sf), 2.82 V (fs) on the 1 ms ramp and at the end of the 1 us ramp (V1); logic bench 1123 checks, 0 failures, RTL and routed (C3) | closed |
-| word lines above 0.3 V while VCC is absent, VPP first in 1 us (`dr6_wordline_vcc_absent`) | cause read from the transient: OUT lifted through P7's gate and NK's Cgd as H left the well selector's dead zone, and the trapezoidal rule at tramp/50 in `seq`; smaller P7 and NK, NH; `seq` with Gear | `make seq`, all 24 cases, the routed sequencer held in reset | Q3 below | Q3 below |
+| word lines above 0.3 V while VCC is absent, VPP first in 1 us (`dr6_wordline_vcc_absent`) | cause read from the transient: OUT lifted through P7's gate and NK's Cgd as H left the well selector's dead zone, and the trapezoidal rule at tramp/50 in `seq`; smaller P7 and NK, NH; `seq` with Gear | `make seq`, the routed sequencer held in reset: the twelve 1 us cases (six orders, ss and ff) | highest word line while VCC is under 0.8 V 0.171 V (ss) and 0.081 V (ff), 0.046 V at ff in order 4 (1.53 V before); no cell programmed; the rail at most 3.0018 V (ss) and 3.6023 V (ff) (Q3) | closed for the 1 us ramps; the 1 ms cases run too slowly since the rework and are not in Q3 (`seq_1ms_slow`) |
 | thin oxide, fourth attempt (RC2, RC10) | the macro's own core-supply cells in 5 V devices; benches/thin.inc in `wake`, `prog`, `writeread` | rows wake_thin_oxide, prog_thin_oxide, writeread_thin_oxide | 1.983 V at ff and sf (X1), what is left being Q's own edge at the sequencer's input | open at ff and sf (RC2) |
 | the mismatch record made before the sense latch changed (`mismatch_record_stale`) | `make mismatch` on the final latch | runs/mismatch.txt (M3) | ss: 0 bits, reference margin 18.9 to 22.2 %, trip margin 14.7 to 21.1 %, sigma / mean 0.126; ff: 0 bits, 22.1 to 27.4 %, 21.1 to 29.5 %, 0.107; the reference at the strobes within 6.1 % (ss) and 3.8 % (ff) of its final value (M3) | closed; DR13's 20 % under mismatch stays open (`sense_margin_mismatch`) |
 | SAE's load | the all-5 V latch loads SAE less | chk_sae_load (record) | 43.3 fF at ff, 36.8 fF at ss (SL2); the constraints take 64 fF (FL3) | closed |
