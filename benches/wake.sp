@@ -7,8 +7,8 @@ wake: power-down released to 32 bits latched and correct, whole macro
 * the strobe (1 ns before SAE rises), the highest SN at any time, the smallest sense margin (|Iref - Icell| of
 * that amplifier, as a percent of the 10 uA programmed cell current, negative on the wrong side), the slowest
 * word-line rise (VDD/2) to the last time SN was on the wrong side of VCC/2, and the slowest time from PD falling
-* to the reference current of amplifier 0 reaching 90% of its value at READY. The thin-oxide figure thin_vmax_v comes from benches/thin.inc,
-* which prog and writeread include too.
+* to the reference current of amplifier 0 reaching 90% of its value at READY. The thin-oxide figure thin_vmax_v
+* comes from benches/thin.inc, which prog and writeread include too.
 .param P0=240 P1=15 P2=90 P3=165
 .param T0=240 T1=15 T2=90 T3=165
 .param ILO=1u

@@ -10,20 +10,22 @@ routed gate-level netlist on the kit's cells where its current counts (`pd`, `ac
 same with the core on its schematic too; *model*: the real-number SystemVerilog model (model/rpsw_model.sv) with
 the corner's parameters from its block decks; *core*: the drawn core alone, extracted. Every figure names its run:
 
-- **S8**: `signoff run signoff/runpadswitch.toml` on the tree committed as 9fb2084, 2026-12-24 00:59 UTC onwards
-  (report in build/signoff/runpadswitch/, not committed). Worst of the five corners tt, ss, ff, sf, fs unless a
-  corner is named. The corners: tt (VDD 3.3 V, VCC 1.8 V, 27 C), ss (3.0 V, 1.62 V, -40 C), ff (3.6 V, 1.98 V,
-  125 C), sf (fast NMOS, slow PMOS; 3.0 V, 1.98 V, 125 C), fs (slow NMOS, fast PMOS; 3.6 V, 1.62 V, -40 C). Every
-  core-domain input of the macro comes through the kit's buf_2 (RC12); `pd`, `active`, `idle` and `seqpd` hold the
-  routed sequencer on the kit's cells.
-- **P3**: `signoff run signoff/padsw_core.toml`, 2026-12-24 00:28 UTC, on the tree committed as 2ff0e83 (the drawn
-  core alone, SIGNOFF PASS; the core is unchanged since P2, 2026-12-23 on f9ddd61).
+- **C4**: CI's whole run (`bash .ci/run`, which runs `signoff run` on each configuration) on a fresh clone of the
+  tree committed as 344404c, 2026-12-24 06:16 UTC onwards (reports in the clone's build/signoff/, not committed).
+  Worst of the five corners tt, ss, ff, sf, fs unless a corner is named. The corners: tt (VDD 3.3 V, VCC 1.8 V,
+  27 C), ss (3.0 V, 1.62 V, -40 C), ff (3.6 V, 1.98 V, 125 C), sf (fast NMOS, slow PMOS; 3.0 V, 1.98 V, 125 C), fs
+  (slow NMOS, fast PMOS; 3.6 V, 1.62 V, -40 C). Every core-domain input of the macro comes through the kit's buf_2
+  (RC12); `pd`, `active`, `idle` and `seqpd` hold the routed sequencer on the kit's cells. The drawn core's own
+  run is the same CI run's `signoff run signoff/padsw_core.toml` (SIGNOFF PASS).
+- **S8** (9fb2084, 2026-12-24 00:59 UTC): the sign-off run before the keeper, the shifters and the sense latch
+  were reworked; named below only where a figure was not run again.
 - **FL2**, **SL1**, **H2**: the sequencer's flow run, the SAE load and the sense latch's hold against the routed
   skew, named in docs/flow.md and docs/review.md.
 - **PS1**: `make pd-settle` (DR14's check of pd's settling), 2026-12-24 01:48 UTC on 654b728, recorded in
   runs/pd_settle.txt.
-- **B1**, **E3**, **Q2**: the clamp's on-time and VPP rise without VDD (`esd_ontime`, `ramp_novdd`), the ESD sweep
-  and the power-sequencing records, named in docs/review.md.
+- **B1**, **E3**, **Q2**, **Q3**, **K2**, **V1**: the clamp's on-time and VPP rise without VDD (`esd_ontime`,
+  `ramp_novdd`), the ESD sweep, the power-sequencing records, the keeper's record benches and `wake_vdd` by hand,
+  named in docs/review.md.
 
 ## Pinout and supplies
 

@@ -422,3 +422,12 @@ made while the cells were reworked and not kept.
   VCC at 0.5 V of its ramp), not done after 6 minutes to 5.8 ms (VCC at 1.3 V): ngspice crawls while VCC crosses
   the core's thresholds with VDD up. The cause is not read yet; the record (Q3) holds the 1 us cases only
   (`seq_1ms_slow`).
+- **A label shorted GBC to VSS in the drawing.** The VDD_OK stage was drawn where one of the keeper's VSS wires
+  runs down the sheet; GBC's label sat on that wire. xschem reported "Net shorted: VSS - GBC" and exited 10 but
+  wrote its netlist anyway (with GBC named apart), and make took that file as up to date on every later run, so
+  only a fresh clone failed (CI's first start, on c3602c7). Fix: the label moved off the wire; every
+  cell now netlists with exit 0, and the netlist is the one that LVS and every run used.
+- **pd read 52 uA at sf (CI run C3).** VCC drew 50.8 uA: in `pd` SAE never rises, so each new sense latch's slave
+  (a bistable loop) keeps what the operating point gives it, and at sf that was its balance point, both inverters
+  conducting. A chip leaves that point at once by noise. Fix in the bench: .nodeset starts each slave in one state;
+  1.611 uA at sf by hand (C4 below).

@@ -89,6 +89,10 @@ Every figure names its run:
 - **M3**: `make mismatch`, 2026-12-24 04:46 UTC on 009d0e5, recorded in runs/mismatch.txt (M2's record is
   replaced). **Q3**: `make seq SEQ_TRAMPS=1e-6` (the twelve 1 us cases), 2026-12-24 06:04 to 06:17 UTC on 73941be, recorded in
   runs/seq.txt (Q2's record is replaced).
+- **C3**: CI (`bash .ci/run`) on a fresh clone of 59be286 with an empty HOME, 2026-12-24 05:32 to 06:12 UTC, with
+  runs of mine beside it for part of the time: exit 2, padsw_core SIGNOFF PASS, runpadswitch SIGNOFF FAIL (pd at
+  sf 52.0 uA, and the thin-oxide row's out_of_reach list, which takes record files); 40.3 minutes, 247 CPU
+  minutes. **C4**: the same on 344404c, 06:16 UTC onwards (below).
 - **FL2**: `make flow` on 58dd855's tree, 2026-12-23 23:57 UTC (docs/flow.md). **SL1**: `signoff sim
   records/runpadswitch.toml chk_sae_load` at the five corners, 2026-12-23 23:30 UTC (SAE's load). **H2**: `signoff
   sim records/runpadswitch.toml chk_senselatch_hold_col --at tsk=-0.25e-9` at the five corners, 2026-12-24 00:15
