@@ -105,45 +105,41 @@ read path are still simulated from their schematics.
 
 ## Results
 
-The figures below are from the sign-off run **S8** (`signoff run signoff/runpadswitch.toml`, 2026-12-24 00:59 to
-01:28 UTC, on 9fb2084): SIGNOFF OPEN, 44 of 45 rows met, every planted fault caught, 29.0 minutes on 8 cores. The
-pad-switch core is extracted from its drawn layout and every other block is on its schematic (the sign-off prints
-such rows as "on the schematic", since not every block is drawn); `pd`, `active`, `idle` and `seqpd` hold the
-sequencer as its routed netlist on the kit's transistors; every core-domain input comes through the kit's buf_2.
-"Worst" is the worst of the five corners tt, ss, ff, sf, fs. The drawn core's own run is **P3** (SIGNOFF PASS).
+The figures below are from CI's whole run **C4** (`bash .ci/run` on a fresh clone of 344404c, 2026-12-24, with an
+empty HOME; docs/review.md gives its times): padsw_core SIGNOFF PASS; runpadswitch SIGNOFF OPEN, 48 of 51 rows
+met, the three left on signoff/pending, 4 of 4 planted faults caught. The pad-switch core is extracted from its
+drawn layout and every other block is on its schematic (the sign-off prints such rows as "on the schematic");
+`pd`, `active`, `idle` and `seqpd` hold the sequencer as its routed netlist on the kit's transistors; every
+core-domain input comes through the kit's buf_2. "Worst" is the worst of the five corners tt, ss, ff, sf, fs.
 
-| row of the specification | limit | worst (corner), S8 |
+| row of the specification | limit | worst (corner), C4 |
 |---|---|---|
 | wake-up to 32 bits latched and correct, 20 MHz | <= 500 ns | 422.6 ns (ss) |
 | bits wrong after wake-up | 0 | 0 |
-| read column, 30 mismatch seeds at ss: bits wrong | 0 | 0 (smallest trip margin 21.1 %, sigma/mean 0.161 at ss, 0.148 at ff) |
+| read column, 30 mismatch seeds at ss: bits wrong | 0 | 0 (smallest trip margin 21.1 %, sigma/mean 0.126 at ss, 0.107 at ff) |
 | program mode, 3.2 mA from the rail: VPP-to-rail drop | <= 250 mV | 132.3 mV (sf) |
 | I/O mode, VPP swept 0 to 5.4 V: rail from VDD | <= 100 mV | 16.0 mV (sf) |
-| ESD 1 kV, VDD floating: pad / OTP rail | <= 9 V / 1.0 V | 6.03 V (fs) / 0.31 V (ff) |
+| ESD 1 kV, VDD floating: pad / OTP rail | <= 9 V / 1.0 V | 6.01 V (ss) / 0.31 V (ff) |
 | VPP ramp 0 to 5.4 V in 10 us, VDD on: clamp current | <= 100 uA | 1.59 uA (sf) |
-| power-down current, VPP = VDD, clock running | <= 10 uA | 1.650 uA (ff), of which the sequencer 0.765 uA |
-| active read current, typical | <= 400 uA | 263.5 uA (tt), of which the sequencer 27.3 uA |
+| power-down current, VPP = VDD, clock running | <= 10 uA | 1.877 uA (ff), of which the sequencer 0.777 uA |
+| active read current, typical | <= 400 uA | 262.5 uA (tt), of which the sequencer 26.5 uA |
+| largest voltage across a thin-oxide device | <= 1.98 V | 1.983 V (ff, sf): missed, open after four attempts |
 | stretch: wake-up within 250 ns | <= 250 ns | 422.6 ns: missed |
-| stretch: ESD 2 kV pad / rail | <= 9 V / 1.0 V | 6.90 V (sf) / 0.41 V (ff) |
-| model against transistors, bias enable to slowest sense node | <= 15 % | 9.3 % (ss) |
+| stretch: ESD 2 kV pad / rail | <= 9 V / 1.0 V | 6.89 V (sf) / 0.41 V (ff) |
+| model against transistors, bias enable to slowest sense node | <= 15 % | 9.4 % (ss) |
 | sequencer bench failures / unknown outputs after reset, RTL and routed | 0 / 0 | 0 / 0 and 0 / 0 |
 | sequencer OpenROAD flow: DRC, antennas, derate | 0, 0, >= 5 % | 0, 0, 5 % |
-| sequencer: setup / hold slack, slow and fast, 5 % derate | >= 0 ns | setup 3.01 and 4.39 ns, hold 0.554 and 0.173 ns |
+| sequencer: setup / hold slack, slow and fast, 5 % derate | >= 0 ns | setup 3.18 and 4.44 ns, hold 0.452 and 0.192 ns |
 
-The project's own rows were met at every corner in S8. Awake with the trims loaded (PD low, TRIM valid, clock
-running), the macro draws 1.678 uA at most (ff), the power-down limit being its bound, and keeps its word. The
-sequencer alone in power-down with its clock running draws at most 0.991 uA (ss) against its 3.6 uA budget. A
-pattern is written into a blank array and read back without a reset. The rail is back at VDD after program mode,
-and no bench changes a cell it did not mean to. 2 ns VPP edges during a read leave every bit right, the rail at
-most 82.7 mV from VDD. An unselected cell in program mode sees at most 1.80 V. Missed: the largest voltage across
-a thin-oxide device, 2.091 V at ff against 1.98 V, open after three recorded attempts. The pd bench's 5 us of
-settling gives the same figure as 1 ms at ff within 0.2 % (PS1: 1.648 against 1.650 uA). Records outside CI: the ESD sweep
-(runs/esd_sweep.txt, E3), power sequencing (runs/seq.txt, Q2, with stand-in output buffers for the sequencer) and
-mismatch (runs/mismatch.txt, M2, before the sense latch's change), each named in docs/review.md.
-
-CI (`bash .ci/run`, run **C2**) on a fresh clone of 1b1cf49 with an empty HOME exited 0 in 24.3 minutes on 8
-cores, 149 CPU minutes in all: padsw_core SIGNOFF PASS, runpadswitch SIGNOFF OPEN with the same 44 of 45 rows met
-and 4 of 4 faults caught (docs/review.md gives each power deck's CPU minutes).
+The project's own rows were met at every corner except the thin-oxide span in `prog` and `writeread` (1.982 and
+1.983 V at ff, for the same cause as the wake's). A wake with PD low while VDD ramps up in 1 us or 1 ms reads right
+at every corner, and READY never stands beside wrong trims. Awake with the trims loaded the macro draws at most
+1.913 uA (ff), and the sequencer alone in power-down at most 0.990 uA (ss) against its 3.6 uA budget. A pattern
+is written into a blank array and read back without a reset, the rail is back at VDD after program mode, and no
+bench changes a cell it did not mean to. An unselected cell in program mode sees at most 1.80 V. Records outside
+CI, named in docs/review.md: the ESD sweep (runs/esd_sweep.txt), power sequencing with 1 us ramps (runs/seq.txt:
+word lines at most 0.171 V while VCC is absent, no cell programmed) and mismatch (runs/mismatch.txt: 0 bits
+wrong in 60 seeds; the reference margin down to 18.9 % at ss, under DR13's 20 %).
 
 ## What is open
 

@@ -17,8 +17,6 @@ the corner's parameters from its block decks; *core*: the drawn core alone, extr
   (slow NMOS, fast PMOS; 3.6 V, 1.62 V, -40 C). Every core-domain input of the macro comes through the kit's buf_2
   (RC12); `pd`, `active`, `idle` and `seqpd` hold the routed sequencer on the kit's cells. The drawn core's own
   run is the same CI run's `signoff run signoff/padsw_core.toml` (SIGNOFF PASS).
-- **S8** (9fb2084, 2026-12-24 00:59 UTC): the sign-off run before the keeper, the shifters and the sense latch
-  were reworked; named below only where a figure was not run again.
 - **FL2**, **SL1**, **H2**: the sequencer's flow run, the SAE load and the sense latch's hold against the routed
   skew, named in docs/flow.md and docs/review.md.
 - **PS1**: `make pd-settle` (DR14's check of pd's settling), 2026-12-24 01:48 UTC on 654b728, recorded in
@@ -50,17 +48,17 @@ the corner's parameters from its block decks; *core*: the drawn core alone, extr
 
 | figure | limit | value | mark, run |
 |---|---|---|---|
-| wake-up, PD falling to READY with 32 bits latched and correct, 20 MHz, worst PD phase, VPP 0 and 5.4 V | <= 500 ns | 422.6 ns (ss); 422.5 ns at ff | extracted, S8 |
-| bits wrong after wake-up | 0 | 0 | extracted, S8 |
-| read column, 30 mismatch seeds at ss: bits wrong | 0 | 0 | schematic (the column holds no part of the core), S8 |
-| largest voltage across a thin-oxide device, four wakes | <= 1.98 V | 2.091 V (ff), 2.088 V (sf): missed, open after three attempts; 1.915 V (tt), 1.829 V (ss), 1.778 V (fs) | extracted, S8 |
-| stretch: wake-up | <= 250 ns | 422.6 ns: missed (BIAS_WAIT, one byte a cycle and the copy set it; see "Sequencer") | extracted, S8 |
-| OTP rail in read, 200 uA load | | VDD less 8 mV (3.292 V at tt) | model, S8 (model bench) |
-| 2 ns VPP edges during a read: rail from VDD | <= 100 mV (project row) | 82.7 mV (sf) | extracted, S8 |
-| 2 ns VPP edges during a read: bits wrong | 0 | 0 | extracted, S8 |
-| smallest sense margin at a strobe (share of the 10 uA cell) | >= 20 % (DR13) | 21.0 % (ss) | extracted, S8 |
-| sense amplifiers' trip margin / sigma over mean, 30 seeds | >= 20 % / <= 1/4.5 | 21.1 % (ss) / 0.161 (ss), 0.148 (ff) | schematic, S8 |
-| bias enable to slowest sense node resolved: model against transistors | <= 15 % | 9.3 % (ss); 0.7 to 5.9 % elsewhere | model, S8 |
+| wake-up, PD falling to READY with 32 bits latched and correct, 20 MHz, worst PD phase, VPP 0 and 5.4 V | <= 500 ns | 422.6 ns (ss); 422.5 ns at ff | extracted, C4 |
+| bits wrong after wake-up | 0 | 0 | extracted, C4 |
+| read column, 30 mismatch seeds at ss: bits wrong | 0 | 0 | schematic (the column holds no part of the core), C4 |
+| largest voltage across a thin-oxide device, four wakes (benches/thin.inc: the sequencer's pins against VCC and VSS; the macro's own cells hold no thin device) | <= 1.98 V | 1.983 V (ff), 1.983 V (sf): missed by Q's own edge, open after four attempts; 1.802 V (tt), 1.630 V (ss), 1.624 V (fs); the same within 1 mV through program mode (`prog`, `writeread`) | extracted, C4 |
+| stretch: wake-up | <= 250 ns | 422.6 ns: missed (BIAS_WAIT, one byte a cycle and the copy set it; see "Sequencer") | extracted, C4 |
+| OTP rail in read, 200 uA load | | VDD less 8 mV (3.292 V at tt) | model, C4 (model bench) |
+| 2 ns VPP edges during a read: rail from VDD | <= 100 mV (project row) | 82.9 mV (sf) | extracted, C4 |
+| 2 ns VPP edges during a read: bits wrong | 0 | 0 | extracted, C4 |
+| smallest sense margin at a strobe (share of the 10 uA cell) | >= 20 % (DR13) | 21.1 % (ss) | schematic (the read column), C4 |
+| sense amplifiers' trip margin / sigma over mean, 30 seeds | >= 20 % / <= 1/4.5 | 21.1 % (ss) / 0.126 (ss), 0.107 (ff) | schematic, C4 |
+| bias enable to slowest sense node resolved: model against transistors | <= 15 % | 9.4 % (ss); 0.7 to 4.4 % elsewhere | model, C4 |
 
 ## Awake and idle (PD low, TRIM valid, VPP at VDD, clock running)
 
@@ -68,20 +66,20 @@ Once READY is high the bias, the sense amplifiers, the word lines and the sequen
 
 | figure | limit | value | mark, run |
 |---|---|---|---|
-| current of all supplies, sum of magnitudes | <= 10 uA (project row: the power-down limit) | 1.678 uA (ff); 0.381 uA (tt), 1.189 uA (ss), 1.499 uA (sf), 0.560 uA (fs) | extracted, sequencer routed on the kit's cells, S8 |
-| of it, the sequencer from VCC | | 0.764 uA (ff), 0.989 uA (ss), 0.139 uA (tt) | same |
+| current of all supplies, sum of magnitudes | <= 10 uA (project row: the power-down limit) | 1.913 uA (ff); 0.508 uA (tt), 1.246 uA (ss), 1.646 uA (sf), 0.747 uA (fs) | extracted, sequencer routed on the kit's cells, C4 |
+| of it, the sequencer from VCC | | 0.774 uA (ff), 0.990 uA (ss), 0.140 uA (tt) | same |
 | TRIM and READY at the end of the idle window: bits wrong / cells changed | 0 / 0 | 0 / 0 | same |
 
 ## Power-down (PD high, VPP held at VDD, clock running)
 
 | figure | limit | value | mark, run |
 |---|---|---|---|
-| current of all supplies, sum of magnitudes | <= 10 uA | 1.650 uA (ff); 0.372 uA (tt), 1.182 uA (ss), 1.448 uA (sf), 0.553 uA (fs) | extracted, sequencer routed on the kit's cells, S8 |
-| of it, the sequencer from VCC (clock gated) | | 0.765 uA (ff), 0.989 uA (ss), 0.139 uA (tt) | same |
-| the sequencer alone, its clock running | <= 3.6 uA (the architecture's budget; project row) | 0.991 uA (ss), 0.764 uA (ff), 0.140 uA (tt) | sequencer routed on the kit's cells, S8 |
-| the same figure after 1 ms of settling at ff, against 5 us | | 1.648 against 1.650 uA | extracted, PS1 |
-| OTP rail | | VDD less the pull-up's drop at the load (model: 3.292 V at tt, 200 uA); TRIM and READY hold | model, S8 |
-| cells changed | 0 | 0 | extracted, S8 |
+| current of all supplies, sum of magnitudes | <= 10 uA | 1.877 uA (ff); 0.498 uA (tt), 1.239 uA (ss), 1.611 uA (sf), 0.739 uA (fs) | extracted, sequencer routed on the kit's cells, C4 |
+| of it, the sequencer from VCC (clock gated) | | 0.777 uA (ff), 0.990 uA (ss), 0.140 uA (tt) | same |
+| the sequencer alone, its clock running | <= 3.6 uA (the architecture's budget; project row) | 0.990 uA (ss), 0.773 uA (ff), 0.140 uA (tt) | sequencer routed on the kit's cells, C4 |
+| the same figure after 1 ms of settling at ff, against 5 us | | 1.648 against 1.650 uA (before the rework) | extracted, PS1 |
+| OTP rail | | VDD less the pull-up's drop at the load (model: 3.292 V at tt, 200 uA); TRIM and READY hold | model, C4 |
+| cells changed | 0 | 0 | extracted, C4 |
 
 At ss the sequencer's current is the leakage of its 48 hold buffers in the kit's ss model (18 nA each, docs/failures.md).
 
@@ -89,29 +87,29 @@ At ss the sequencer's current is the leakage of its 48 hold buffers in the kit's
 
 | figure | limit | value | mark, run |
 |---|---|---|---|
-| VPP to rail drop, 3.2 mA drawn from the rail by programming cells | <= 250 mV | 132.3 mV (sf); 73.9 mV (fs) to 110.4 mV (ff) elsewhere | extracted, S8 |
-| the drawn core alone at 3.2 mA (its own budget) | <= 180 mV | 132.4 mV (sf) | core, P3 |
-| the same from the model's pass-pair resistance | | 132.4 mV (sf), 96.5 mV (tt) | model, S8 |
-| largest VOTP - BL on an unselected cell with its word line at 4 V or more | <= 2.0 V (project row) | 1.80 V (ff, fs: VPP - VDD) | extracted, S8 |
-| rail back at VDD after program mode, PD still high | <= 100 mV (project row) | 0.005 mV | extracted, S8 |
-| pattern written into a blank array and read back without reset: bits wrong / READY stale | 0 / 0 | 0 / 0 | extracted, S8 |
+| VPP to rail drop, 3.2 mA drawn from the rail by programming cells | <= 250 mV | 132.3 mV (sf); 73.9 mV (fs) to 110.4 mV (ff) elsewhere | extracted, C4 |
+| the drawn core alone at 3.2 mA (its own budget) | <= 180 mV | 132.4 mV (sf) | core, C4 |
+| the same from the model's pass-pair resistance | | 132.4 mV (sf), 96.5 mV (tt) | model, C4 |
+| largest VOTP - BL on an unselected cell with its word line at 4 V or more | <= 2.0 V (project row) | 1.80 V (ff, fs: VPP - VDD) | extracted, C4 |
+| rail back at VDD after program mode, PD still high | <= 100 mV (project row) | 0.005 mV | extracted, C4 |
+| pattern written into a blank array and read back without reset: bits wrong / READY stale | 0 / 0 | 0 / 0 | extracted, C4 |
 
 ## I/O mode (VPP an input)
 
 | figure | limit | value | mark, run |
 |---|---|---|---|
-| VPP swept 0 to 5.4 V and back: rail from VDD | <= 100 mV | 16.0 mV (sf) | extracted, S8 |
-| the same on 2 ns edges | | 55.4 mV (sf) | extracted, S8 |
-| VPP ramp 0 to 5.4 V in 10 us, VDD on: clamp current | <= 100 uA | 1.59 uA (sf) | extracted, S8 |
-| clamp leakage at VPP = 5.4 V | | 1.59 uA (sf), 0.75 uA (ff), 2.2 nA (tt) | model, S8 |
+| VPP swept 0 to 5.4 V and back: rail from VDD | <= 100 mV | 16.0 mV (sf) | extracted, C4 |
+| the same on 2 ns edges | | 55.4 mV (sf) | extracted, C4 |
+| VPP ramp 0 to 5.4 V in 10 us, VDD on: clamp current | <= 100 uA | 1.59 uA (sf) | extracted, C4 |
+| clamp leakage at VPP = 5.4 V | | 1.59 uA (sf), 0.75 uA (ff), 2.2 nA (tt) | model, C4 |
 
 ## ESD (VDD and VCC floating, 100 pF through 1.5 kohm into VPP, 10 ns rise)
 
 | figure | limit | value | mark, run |
 |---|---|---|---|
-| 1 kV (0.67 A): pad | <= 9 V | 6.03 V (fs) | extracted, S8 |
-| 1 kV: OTP rail | <= 1.0 V | 0.31 V (ff) | extracted, S8 |
-| stretch: 2 kV (1.33 A): pad / rail | <= 9 V / 1.0 V | 6.90 V (sf) / 0.41 V (ff): met; the detector holds the whole 3 us at every corner | extracted, S8 |
+| 1 kV (0.67 A): pad | <= 9 V | 6.01 V (ss) | extracted, C4 |
+| 1 kV: OTP rail | <= 1.0 V | 0.31 V (ff) | extracted, C4 |
+| stretch: 2 kV (1.33 A): pad / rail | <= 9 V / 1.0 V | 6.89 V (sf) / 0.41 V (ff): met; the detector holds the whole 3 us at every corner | extracted, C4 |
 | crossed resistor and capacitor corners, 0.5 to 2 kV, -40 and 125 C: pad / rail | | at most 6.95 V / 0.40 V; detector holds through 3 us in all 16 cases (before the detector's first stage was ratioed in 7b3f1bc; not run again) | extracted, E3 |
 
 An estimate without snapback (the specification's). A VPP rise without VDD of 50 us or slower leaves the clamp off at
@@ -147,8 +145,8 @@ word line (SAE, half a cycle) and raises the next. A byte enters its staging lat
 strobe, when the sense latches' Q has settled. The falling edge after byte 3's strobe decides the copy, once:
 TRIM's latches take the four staging bytes in the next high phase, and READY rises as they close, with BIAS_EN
 falling. At the worst PD phase (just after a rising edge) READY comes 8.5 cycles after PD: 422.6 ns at 20 MHz, the
-same within 0.2 ns at every corner (S8). The bias reaches 90 % of its final current 19.1 to 34.2 ns after BIAS_EN
-and a sense node resolves 18.0 to 28.9 ns after its word line (S8).
+same within 0.2 ns at every corner (C4). The bias reaches 90 % of its final current 19.1 to 34.1 ns after BIAS_EN
+and a sense node resolves 18.2 to 29.0 ns after its word line (C4).
 
 **Awake with TRIM valid (RC8).** BIAS_EN, the word lines and SAE are off and the sequencer's clock gate is closed,
 so the macro draws leakage only ("Awake and idle"). PD falling while TRIM is valid starts no read; two edges bring
@@ -201,17 +199,17 @@ held, READY only beside the whole pattern, and the next wake right (`logic`, C3)
 
 | figure | limit | value | mark, run |
 |---|---|---|---|
-| active read, mean of all supplies from PD falling to READY, every cell programmed | <= 400 uA at tt | 263.5 uA (tt) | extracted, sequencer routed on the kit's cells, S8 |
-| of it, the sequencer | (30 uA budget) | 27.3 uA (tt) | same |
-| awake and idle, TRIM valid | <= 10 uA (project row) | 1.678 uA (ff) | same |
-| power-down | <= 10 uA | 1.650 uA (ff) | same |
+| active read, mean of all supplies from PD falling to READY, every cell programmed | <= 400 uA at tt | 262.5 uA (tt) | extracted, sequencer routed on the kit's cells, C4 |
+| of it, the sequencer | (30 uA budget) | 26.5 uA (tt) | same |
+| awake and idle, TRIM valid | <= 10 uA (project row) | 1.913 uA (ff) | same |
+| power-down | <= 10 uA | 1.877 uA (ff) | same |
 
 ## Curves
 
-Generated by docs/plots.py (`make plots`) from S8 (wake-up, I/O, ESD, at tt) and P3 (program drop, every corner);
-each PNG names its run folder, its run, the tree it was drawn on and the run's date. The program-drop curve is the
-drawn core alone (its own budget of 180 mV drawn too); the whole macro adds nothing measurable at 3.2 mA (132.3 mV
-at sf in S8 against 132.4 mV for the core).
+Generated by docs/plots.py (`make plots`) from C4's two sign-off runs (wake-up, I/O, ESD at tt; program drop at
+every corner); each PNG names its run folder, its run, the tree it was drawn on and the run's date. The
+program-drop curve is the drawn core alone (its own budget of 180 mV drawn too); the whole macro adds nothing
+measurable at 3.2 mA (132.3 mV at sf against 132.4 mV for the core, C4).
 
 ![program drop against load current](prog_drop.png)
 

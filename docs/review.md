@@ -92,7 +92,7 @@ Every figure names its run:
 - **C3**: CI (`bash .ci/run`) on a fresh clone of 59be286 with an empty HOME, 2026-12-24 05:32 to 06:12 UTC, with
   runs of mine beside it for part of the time: exit 2, padsw_core SIGNOFF PASS, runpadswitch SIGNOFF FAIL (pd at
   sf 52.0 uA, and the thin-oxide row's out_of_reach list, which takes record files); 40.3 minutes, 247 CPU
-  minutes. **C4**: the same on 344404c, 06:16 UTC onwards (below).
+  minutes. **C4**: the same on 344404c, 06:16 to 06:51 UTC (below): exit 0.
 - **FL2**: `make flow` on 58dd855's tree, 2026-12-23 23:57 UTC (docs/flow.md). **SL1**: `signoff sim
   records/runpadswitch.toml chk_sae_load` at the five corners, 2026-12-23 23:30 UTC (SAE's load). **H2**: `signoff
   sim records/runpadswitch.toml chk_senselatch_hold_col --at tsk=-0.25e-9` at the five corners, 2026-12-24 00:15
@@ -117,7 +117,7 @@ Every figure names its run:
 | DR10 | detector RC corners misjudged | `make esd-sweep`: 0.5, 1, 1.5, 2 kV, res high with cap low and res low with cap high, -40 and 125 C | pad at most 6.96 V and rail at most 0.31 V (2 kV, 125 C); the detector holds through the 3 us run in all 16 cases (source at most 0.63 V at 3 us) (E2) | closed. The sweep (typical devices) was made before the detector's first stage was ratioed and is not run again; the on-time with VPP held, at the five corners and at the records' crossed corners sf_rclow and fs_rchigh, is 2.22 to 3.83 us with N2A 0.42/8, against 598 to 1415 ns with N2A 1/0.5, whose trip followed its threshold (B1, runs/esd_ontime.txt) |
 | DR11 | the sequencer's power-down current was not counted | clock gate in the sequencer (rpsw_cg, the kit's dlclkp in synthesis, so CLK drives that cell alone); `pd`, `active` and `idle` run the routed netlist on the kit's cell SPICE and print its VCC current apart (i_seq_ua); `seqpd` runs it alone in power-down with the clock running, against the 3.6 uA budget (row seq_pd_current); planted fault clock_gate_removed (the registers on CLK straight, the flow run again) | the sequencer in pd 0.139 (tt) to 0.989 uA (ss), 0.765 uA at ff; alone 0.127 to 0.991 uA (S8); the fault reads 13.7 to 22.7 uA and fails seq_pd_current at every corner (S8, faults) | closed |
 | DR12 | ESD clamp lets go while the source still holds tens of volts | `esd` runs 3 us, prints the detector's release time and the source voltage then | at 1 kV the detector does not release within 3 us at any corner; at 2 kV ff it releases at 1160 ns with 1.6 V left (S4); no release within 3 us in the crossed sweep (E2); a 1 us VPP rise without VDD fires the clamp, a 1 ms one does not (Q1); with the ratioed first stage the detector holds the whole 3 us at 1 and 2 kV at every corner, and a rise of 50 us or slower without VDD leaves the clamp off at the five corners, 70 us at 125 C with res and cap high (B1, `ramp_novdd`) | closed |
-| DR13 | untrimmed reference too close to the programmed cell | `wake` prints the smallest margin at every corner; `column_mc` prints the reference margin and, since RC3, each amplifier's trip margin, at every corner and under 30 seeds at ss and ff | reference margin 21.0 to 38.6 % at the corners (S4, `wake`); trip margin 21.2 to 40.8 % at the corners (S4, column_trip_margin); under 30 seeds: reference margin down to 18.5 % (ss) and 21.9 % (ff), trip margin down to 14.7 % (ss) and 16.7 % (ff), 0 bit errors, sigma / mean of one amplifier's trip margin 0.161 (ss) and 0.147 (ff) against 1 / 4.5 (M2, S4) | bits and the 4.5-sigma spread closed; open: 20 % under mismatch (`sense_margin_mismatch`) |
+| DR13 | untrimmed reference too close to the programmed cell | `wake` prints the smallest margin at every corner; `column_mc` prints the reference margin and, since RC3, each amplifier's trip margin, at every corner and under 30 seeds at ss and ff | reference margin 21.0 to 38.6 % at the corners (S4, `wake`); trip margin 21.2 to 40.8 % at the corners (S4, column_trip_margin); under 30 seeds: reference margin down to 18.9 % (ss) and 22.1 % (ff), trip margin down to 14.7 % (ss) and 21.1 % (ff), 0 bit errors, sigma / mean of one amplifier's trip margin 0.126 (ss) and 0.107 (ff) against 1 / 4.5 (M3, the all-5 V latch; M2 before it: 18.5 and 21.9 %, 14.7 and 16.7 %, 0.161 and 0.147) | bits and the 4.5-sigma spread closed; open: 20 % under mismatch (`sense_margin_mismatch`) |
 | DR14 | pd and active measured the wrong quantity | `pd` settles 5 us from a reset in power-down with the clock held, then averages 10 whole periods with it running; `pd`, `active`, `idle` print each supply and the sum of magnitudes; the settling checked once against 1 ms at ff (make pd-settle) | pd 1.650 uA at ff (VDD 0.356, VCC 0.781, VPP 0.513 uA); active 263.5 uA at tt (VDD 166.6, VCC 96.8 uA) (S8); pd at ff 1.650 uA after 5 us and 1.648 uA after 1 ms, both with 10-period windows (PS1) | closed |
 | DR15 | sf and fs meant the reverse | corners as the locked limits file sets them; `prog` worst at sf | drop 141.0 mV at sf, the largest (S4) | closed |
 
@@ -291,3 +291,13 @@ system, by /usr/bin/time over the whole run). The flow took 72 s; padsw_core SIG
 OPEN, 44 of 45 rows met (spec 15.0 minutes), 4 of 4 planted faults caught (8.0 minutes), the one row left
 (wake_thin_oxide) on signoff/pending. No 2-core machine was run: 149 CPU minutes on two cores is about 75 minutes
 if both stay busy, inside CI's 120; that is an estimate, not a measurement.
+
+CI's whole run after the keeper, shifter and latch rework, **C4**: `bash .ci/run` on a fresh clone of 344404c
+beside a link to the shared folder, with an empty HOME, 8 cores, 2026-12-24 06:16:27 to 06:51:12 UTC, nothing else
+of mine running after its first minute: exit 0, 34.7 minutes wall and 231 CPU minutes (user and system, by
+/usr/bin/time over the whole run). padsw_core SIGNOFF PASS; runpadswitch SIGNOFF OPEN, 48 of 51 rows met (spec
+24.1 minutes), the three thin-oxide rows on signoff/pending, 4 of 4 planted faults caught (8.8 minutes). Against
+C2 the run grew by 82 CPU minutes: `wake_vdd` (ten runs, each a short deck run, the keeper alone on the ramp and a
+2 us wake) and the slower decks of the larger 5 V latch and shifters. No 2-core machine was run: 231 CPU minutes on
+two cores is about 116 minutes if both stay busy, under CI's 120 but with little room; that is an estimate, and it
+stands open (`ci_two_core_time`).
