@@ -248,7 +248,7 @@ project's own at every corner.
 | KEEP_D never asserted at ff and sf, 125 C (`find_supkeep_keepd_hot`) | VDD threshold from a stack of PMOS and NMOS diodes (PD1, PD2, NBD1, NBD2, 0.42/20) at the PB chain's current, mirrored by NB against it | chk_lvlshift_keep (record) | KEEP_D released at 2.51 (tt), 2.88 (ss), 2.01 (ff), 2.06 (sf), 2.83 V (fs) on a rising VDD and set at 2.36, 2.75, 1.85, 1.84, 2.73 V on a falling one, 9 mV/us (K2) | closed; the release under DR6's 2.5 V at 125 C stays open (`keeper_release_hot`) |
 | PK over the keeper's 0.5 uA in program mode (`find_supkeep_pk_current`) | PMOS diode PKD in PK's source | chk_supkeep_pk (record) | the keeper 0.14 to 0.32 uA, KEEP_H at most 2.3 uV (K2), against 0.77 to 1.62 uA (K1) | closed |
 | NK against P8 with KEEP and IN high (`find_lvlshift_keep_contention`) | NS in series with N4, gated by KB = not KEEP, so P7 holds OUTB and P8 stays off; NH holds OUT; NK 2/0.5, P7 0.42/0.5; the input inverter in 5 V devices (RC2) | chk_lvlshift_keep (record) | from H at most 16.6 nA (word-line shifter), from VDD at most 5.9 nA (VDD-domain shifter), at every corner with VPP at VDD and at 5.4 V (K2), against 316 to 454 uA (K1); the core's shifter up to 3.97 uA at VDD 1.0 V with VPP at VDD (K2) | closed for the 13 read-path shifters; the core's shifter at low VDD open (`lvlshift_core_keep_current`) |
-| a wake with PD low while VDD ramps up | VDD_OK from the keeper (GOOD and KEEP_H released, a Schmitt NAND of 5 V gates on VCC) into the sequencer, which holds and clears its read while it is low; CVB (50 fF, VDD to VB) so that a fast rise reads as VDD low | `wake_vdd`: rows wake_vdd_ready_bad_bits, wake_vdd_bits, wake_vdd_ready, wake_vdd_false_programs at 1 us and 1 ms, every corner; logic bench case 8 | 0 bits wrong, READY up 428 ns after VDD_OK, no cell changed, at every corner and both ramps; VDD_OK rose at 2.49 (tt), 2.87 (ss), 1.99 (ff), 2.02 (sf), 2.82 V (fs) on the 1 ms ramp and at the end of the 1 us ramp (V1); logic bench 1123 checks, 0 failures, RTL and routed (C3) | closed |
+| a wake with PD low while VDD ramps up | VDD_OK from the keeper (GOOD and KEEP_H released, a Schmitt NAND of 5 V gates on VCC) into the sequencer, which holds and clears its read while it is low; CVB (50 fF, VDD to VB) so that a fast rise reads as VDD low | `wake_vdd`: rows wake_vdd_ready_bad_bits, wake_vdd_bits, wake_vdd_ready, wake_vdd_false_programs at 1 us and 1 ms, every corner; logic bench case 8 | 0 bits wrong, READY up 428 ns after VDD_OK, no cell changed, at every corner and both ramps; VDD_OK rose at 2.49 (tt), 2.87 (ss), 1.99 (ff), 2.02 (sf), 2.82 V (fs) on the 1 ms ramp and at the end of the 1 us ramp (V1); logic bench 1123 checks, 0 failures, RTL and routed (C4) | closed |
 | word lines above 0.3 V while VCC is absent, VPP first in 1 us (`dr6_wordline_vcc_absent`) | cause read from the transient: OUT lifted through P7's gate and NK's Cgd as H left the well selector's dead zone, and the trapezoidal rule at tramp/50 in `seq`; smaller P7 and NK, NH; `seq` with Gear | `make seq`, the routed sequencer held in reset: the twelve 1 us cases (six orders, ss and ff) | highest word line while VCC is under 0.8 V 0.171 V (ss) and 0.081 V (ff), 0.046 V at ff in order 4 (1.53 V before); no cell programmed; the rail at most 3.0018 V (ss) and 3.6023 V (ff) (Q3) | closed for the 1 us ramps; the 1 ms cases run too slowly since the rework and are not in Q3 (`seq_1ms_slow`) |
 | thin oxide, fourth attempt (RC2, RC10) | the macro's own core-supply cells in 5 V devices; benches/thin.inc in `wake`, `prog`, `writeread` | rows wake_thin_oxide, prog_thin_oxide, writeread_thin_oxide | 1.983 V at ff and sf (X1), what is left being Q's own edge at the sequencer's input | open at ff and sf (RC2) |
 | the mismatch record made before the sense latch changed (`mismatch_record_stale`) | `make mismatch` on the final latch | runs/mismatch.txt (M3) | ss: 0 bits, reference margin 18.9 to 22.2 %, trip margin 14.7 to 21.1 %, sigma / mean 0.126; ff: 0 bits, 22.1 to 27.4 %, 21.1 to 29.5 %, 0.107; the reference at the strobes within 6.1 % (ss) and 3.8 % (ff) of its final value (M3) | closed; DR13's 20 % under mismatch stays open (`sense_margin_mismatch`) |
