@@ -4,15 +4,15 @@
 * between any two of its terminals at any time point of the run.
 * The macro's own cells hold no thin-oxide device: the sense latch and the level shifters' input stages, the
 * circuits on the core supply, are 5 V devices, as the architecture asks wherever a node can see more than 1.98 V
-* (at VCC = 1.98 V a switching thin node overshoots its rails by its own edges; see the datasheet's thin-oxide
-* section). The thin devices left are the sequencer's cells (the kit's cells on VCC; in these decks its RTL
+* (at VCC = 1.98 V a switching thin node overshoots its rails by its own edges: docs/failures.md, the thin-oxide
+* rule's fourth attempt). The thin devices left are the sequencer's cells (the kit's cells on VCC; in these decks its RTL
 * through d_cosim): each of its pins is the gate (an input) or the drain (an output) of a thin device whose other
 * terminals are VCC and VSS, so the figure takes, at every time point, the spread of {pin, VCC, VSS} for each pin
 * that the macro's own circuits drive or load, and VCC itself:
 *   inputs driven by the sense latches: Q0..Q7
 *   outputs into the read path and the pad switch: BIAS_EN, WLEN0..3, SAE, PGM0..7, PROG_EN (driven by the
-*   d_cosim bridges here, so ideal; the coupling back from the 5 V devices that they drive is read with the kit's
-*   buffer by the record bench chk_lvlshift_in)
+*   d_cosim bridges here, so ideal; the coupling back from the 5 V devices that they drive was read in a design
+*   deck of the shifter with the kit's buf_2 driving IN, at most 1.2 mV: docs/failures.md)
 * The chip's own inputs (CLK, RST_N, PD, PROG, PA, PDIN, PWE) come from the bench's buffers, the chip's core
 * logic, and reach only the sequencer's input bridges: no device of the macro drives or loads them.
 .save v(vcc) v(xdut.q0) v(xdut.q1) v(xdut.q2) v(xdut.q3) v(xdut.q4) v(xdut.q5) v(xdut.q6) v(xdut.q7)

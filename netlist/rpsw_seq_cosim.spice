@@ -79,8 +79,8 @@ cq5 Q5 VSS 20f
 cq6 Q6 VSS 20f
 cq7 Q7 VSS 20f
 * VDD_OK comes from the pad switch's keeper, at the VPP pad, across the macro to the sequencer: about 300 um of met1
-* (40 fF at the kit's 25.78 aF/um2 and 40.57 aF/um a side, with one neighbour at minimum spacing). Its edge with that
-* load spans several of ngspice's time steps; a sharper one, switching inside one step that ngspice then cut,
-* stopped Icarus ("time reversal"; wake_vdd at sf with no load on VDD_OK).
+* (40 fF at the kit's 25.78 aF/um2 and 40.57 aF/um a side, with one neighbour at minimum spacing). With it, a
+* VDD_OK edge inside a deck still stopped Icarus now and then ("time reversal", docs/failures.md), so no bench lets
+* VDD_OK switch with the sequencer co-simulated (wake_vdd finds its rise on the drawn core alone).
 cvdd_ok VDD_OK VSS 40f
 .ends rpsw_seq

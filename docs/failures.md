@@ -408,7 +408,8 @@ made while the cells were reworked and not kept.
   only thin devices left: 1.983 V at ff and sf in all three (X1), from 2.091 V; what is left is Q's own edge at
   the sequencer's input (20 fF): 3.2 mV over VCC. Why it stays out of reach: at ff and sf VCC is the rule's 1.98
   V, and any node that a CMOS stage drives overshoots its rail by its own edge (the kit's buf_2 driving a
-  shifter's input: +36 and -30 mV at ff, design deck). Not kept: an RC filter in Q (it only shrinks the excess).
+  shifter's input: +36 and -30 mV at ff, design deck; the coupling back from the shifter's 5 V side moved IN by
+  at most 1.2 mV in the same deck). Not kept: an RC filter in Q (it only shrinks the excess).
 - **The new latch samples early at ss.** Its window lies before SAE's edge: at ss the hold figures are -1397 and
   -459 ps and setup 1564 and 616 ps (chk_senselatch_hold, design run): safe for hold, and the 5 V PMOS (|Vtp| about
   1.0 V on VCC 1.62 V) make the master slow. Wider master PMOS would move it; not tried.
