@@ -116,16 +116,16 @@ core-domain input comes through the kit's buf_2. "Worst" is the worst of the fiv
 |---|---|---|
 | wake-up to 32 bits latched and correct, 20 MHz | <= 500 ns | 422.6 ns (ss) |
 | bits wrong after wake-up | 0 | 0 |
-| read column, 30 mismatch seeds at ss: bits wrong | 0 | 0 (smallest trip margin 21.1 %, sigma/mean 0.126 at ss, 0.107 at ff) |
+| read column, 30 mismatch seeds at ss: bits wrong | 0 | 0 (smallest trip margin 14.7 % and sense margin at a strobe 18.9 % at ss, M3: DR13's 20 % is missed, open; trip margin's sigma/mean 0.126 at ss, 0.107 at ff) |
 | program mode, 3.2 mA from the rail: VPP-to-rail drop | <= 250 mV | 132.3 mV (sf) |
-| I/O mode, VPP swept 0 to 5.4 V: rail from VDD | <= 100 mV | 16.0 mV (sf) |
-| ESD 1 kV, VDD floating: pad / OTP rail | <= 9 V / 1.0 V | 6.01 V (ss) / 0.31 V (ff) |
+| I/O mode, VPP swept 0 to 5.4 V: rail from VDD; the pad switch alone (core extracted), 4 pF and 200 uA on VOTP, an ideal VPP source, without the macro's read path and array | <= 100 mV | 16.0 mV (sf) |
+| ESD 1 kV, VDD floating: pad / OTP rail; the pad switch alone (core extracted), 4 pF on VOTP, without the macro's read path and array, which raise the rail | <= 9 V / 1.0 V | 6.01 V (ss) / 0.31 V (ff) |
 | VPP ramp 0 to 5.4 V in 10 us, VDD on: clamp current | <= 100 uA | 1.59 uA (sf) |
 | power-down current, VPP = VDD, clock running | <= 10 uA | 1.877 uA (ff), of which the sequencer 0.777 uA |
 | active read current, typical | <= 400 uA | 262.5 uA (tt), of which the sequencer 26.5 uA |
 | largest voltage across a thin-oxide device | <= 1.98 V | 1.983 V (ff, sf): missed, open after four attempts |
 | stretch: wake-up within 250 ns | <= 250 ns | 422.6 ns: missed |
-| stretch: ESD 2 kV pad / rail | <= 9 V / 1.0 V | 6.89 V (sf) / 0.41 V (ff) |
+| stretch: ESD 2 kV pad / rail; the pad switch alone, as the 1 kV row | <= 9 V / 1.0 V | 6.89 V (sf) / 0.41 V (ff) |
 | model against transistors, bias enable to slowest sense node | <= 15 % | 9.4 % (ss) |
 | sequencer bench failures / unknown outputs after reset, RTL and routed | 0 / 0 | 0 / 0 and 0 / 0 |
 | sequencer OpenROAD flow: DRC, antennas, derate | 0, 0, >= 5 % | 0, 0, 5 % |
@@ -138,8 +138,8 @@ at every corner, and READY never stands beside wrong trims. Awake with the trims
 is written into a blank array and read back without a reset, the rail is back at VDD after program mode, and no
 bench changes a cell it did not mean to. An unselected cell in program mode sees at most 1.80 V. Records outside
 CI, named in docs/review.md: the ESD sweep (runs/esd_sweep.txt), power sequencing with 1 us ramps (runs/seq.txt:
-word lines at most 0.171 V while VCC is absent, no cell programmed) and mismatch (runs/mismatch.txt: 0 bits
-wrong in 60 seeds; the reference margin down to 18.9 % at ss, under DR13's 20 %).
+word lines at most 0.171 V while VCC is absent, no cell programmed) and mismatch (runs/mismatch.txt, M3: 0 bits
+wrong in 60 seeds).
 
 ## What is open
 

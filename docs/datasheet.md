@@ -8,7 +8,9 @@ read path loads the 32 bits at wake-up. Limits are the specification's ("runpads
 layout (capacitance) and every other block on its schematic, the sequencer as RTL through d_cosim, or as its
 routed gate-level netlist on the kit's cells where its current counts (`pd`, `active`, `idle`, `seq`); *schematic*: the
 same with the core on its schematic too; *model*: the real-number SystemVerilog model (model/rpsw_model.sv) with
-the corner's parameters from its block decks; *core*: the drawn core alone, extracted. Every figure names its run:
+the corner's parameters from its block decks; *core*: the drawn core alone, extracted; *pad switch alone*: the pad
+switch with its core extracted and a bench load on VOTP in place of the read path and the array, the load named with
+each table. Every figure names its run:
 
 - **C4**: CI's whole run (`bash .ci/run`, which runs `signoff run` on each configuration) on a fresh clone of the
   tree committed as 344404c, 2026-12-24 06:16 UTC onwards (reports in the clone's build/signoff/, not committed).
@@ -19,6 +21,8 @@ the corner's parameters from its block decks; *core*: the drawn core alone, extr
   run is the same CI run's `signoff run signoff/padsw_core.toml` (SIGNOFF PASS).
 - **FL2**, **SL1**, **H2**: the sequencer's flow run, the SAE load and the sense latch's hold against the routed
   skew, named in docs/flow.md and docs/review.md.
+- **M3**: `make mismatch` (`column_mc`, the read column on its schematic, 30 fixed seeds at ss and at ff),
+  2026-12-24 04:46 UTC on 009d0e5, recorded in runs/mismatch.txt.
 - **PS1**: `make pd-settle` (DR14's check of pd's settling), 2026-12-24 01:48 UTC on 654b728, recorded in
   runs/pd_settle.txt.
 - **B1**, **E3**, **Q2**, **Q3**, **K2**, **V1**: the clamp's on-time and VPP rise without VDD (`esd_ontime`,
@@ -34,7 +38,7 @@ the corner's parameters from its block decks; *core*: the drawn core alone, extr
 | VCC | 1.62 to 1.98 V | supply | sense latches, sequencer, level-shifter inputs |
 | VSS | 0 V | ground | |
 | VOTP | VDD or VPP | output (rail) | the OTP array's rail |
-| WL[3:0] | H (max of VPP, VDD) | output | word lines, one-hot, one byte each |
+| WL[3:0] | H: the higher of VPP and VDD, and up to a junction drop under VDD while VPP is within a PMOS threshold of it | output | word lines, one-hot, one byte each |
 | BL[7:0] | VDD | inout | bit lines: sensed in a read, pulled low to program, held at VDD when not selected in program mode |
 | CLK | VCC | input | 20 MHz clock of the sequencer |
 | RST_N | VCC | input | asynchronous reset, low; let the clock run one period while it is low (see "Sequencer") |
@@ -56,8 +60,9 @@ the corner's parameters from its block decks; *core*: the drawn core alone, extr
 | OTP rail in read, 200 uA load | | VDD less 8 mV (3.292 V at tt) | model, C4 (model bench) |
 | 2 ns VPP edges during a read: rail from VDD | <= 100 mV (project row) | 82.9 mV (sf) | extracted, C4 |
 | 2 ns VPP edges during a read: bits wrong | 0 | 0 | extracted, C4 |
-| smallest sense margin at a strobe (share of the 10 uA cell) | >= 20 % (DR13) | 21.1 % (ss) | schematic (the read column), C4 |
-| sense amplifiers' trip margin / sigma over mean, 30 seeds | >= 20 % / <= 1/4.5 | 21.1 % (ss) / 0.126 (ss), 0.107 (ff) | schematic, C4 |
+| without mismatch: smallest sense margin at a strobe / smallest trip margin of the sense amplifiers (share of the 10 uA cell) | >= 20 % (DR13) | 21.1 % / 21.1 % (ss) | schematic (the read column), C4 |
+| 30 mismatch seeds at ss: smallest trip margin / smallest sense margin at a strobe | >= 20 % (DR13) | 14.7 % / 18.9 % (ss, M3): DR13's 20 % is missed, open (signoff/pending, sense_margin_mismatch) | schematic (the read column), M3 |
+| sense amplifiers' trip margin, sigma over mean, 30 seeds | <= 1/4.5 | 0.126 (ss), 0.107 (ff) | schematic, C4 |
 | bias enable to slowest sense node resolved: model against transistors | <= 15 % | 9.4 % (ss); 0.7 to 4.4 % elsewhere | model, C4 |
 
 ## Awake and idle (PD low, TRIM valid, VPP at VDD, clock running)
@@ -96,21 +101,28 @@ At ss the sequencer's current is the leakage of its 48 hold buffers in the kit's
 
 ## I/O mode (VPP an input)
 
+The pad switch alone (core extracted) with an ideal VPP source and 4 pF on VOTP, and 200 uA where a row says so; the
+macro's read path and array, which move the rail further on 2 ns edges, are not in these figures. The macro's own
+rail on 2 ns VPP edges during a read is in "Read mode".
+
 | figure | limit | value | mark, run |
 |---|---|---|---|
-| VPP swept 0 to 5.4 V and back: rail from VDD | <= 100 mV | 16.0 mV (sf) | extracted, C4 |
-| the same on 2 ns edges | | 55.4 mV (sf) | extracted, C4 |
-| VPP ramp 0 to 5.4 V in 10 us, VDD on: clamp current | <= 100 uA | 1.59 uA (sf) | extracted, C4 |
+| VPP swept 0 to 5.4 V and back, 200 uA on VOTP: rail from VDD | <= 100 mV | 16.0 mV (sf) | pad switch alone, C4 |
+| the same on 2 ns edges, 200 uA on VOTP | | 55.4 mV (sf) | pad switch alone, C4 |
+| VPP ramp 0 to 5.4 V in 10 us, VDD on: clamp current | <= 100 uA | 1.59 uA (sf) | pad switch alone, C4 |
 | clamp leakage at VPP = 5.4 V | | 1.59 uA (sf), 0.75 uA (ff), 2.2 nA (tt) | model, C4 |
 
 ## ESD (VDD and VCC floating, 100 pF through 1.5 kohm into VPP, 10 ns rise)
 
+The pad switch alone (core extracted), 4 pF on VOTP; the macro's read path and array, which raise the rail, are not
+in these figures.
+
 | figure | limit | value | mark, run |
 |---|---|---|---|
-| 1 kV (0.67 A): pad | <= 9 V | 6.01 V (ss) | extracted, C4 |
-| 1 kV: OTP rail | <= 1.0 V | 0.31 V (ff) | extracted, C4 |
-| stretch: 2 kV (1.33 A): pad / rail | <= 9 V / 1.0 V | 6.89 V (sf) / 0.41 V (ff): met; the detector holds the whole 3 us at every corner | extracted, C4 |
-| crossed resistor and capacitor corners, 0.5 to 2 kV, -40 and 125 C: pad / rail | | at most 6.95 V / 0.40 V; detector holds through 3 us in all 16 cases (before the detector's first stage was ratioed in 7b3f1bc; not run again) | extracted, E3 |
+| 1 kV (0.67 A): pad | <= 9 V | 6.01 V (ss) | pad switch alone, C4 |
+| 1 kV: OTP rail | <= 1.0 V | 0.31 V (ff) | pad switch alone, C4 |
+| stretch: 2 kV (1.33 A): pad / rail | <= 9 V / 1.0 V | 6.89 V (sf) / 0.41 V (ff): met; the detector holds the whole 3 us at every corner | pad switch alone, C4 |
+| crossed resistor and capacitor corners, 0.5 to 2 kV, -40 and 125 C: pad / rail | | at most 6.95 V / 0.40 V; detector holds through 3 us in all 16 cases (before the detector's first stage was ratioed in 7b3f1bc; not run again) | pad switch alone, E3 |
 
 An estimate without snapback (the specification's). A VPP rise without VDD of 50 us or slower leaves the clamp off at
 the five corners, 70 us at 125 C with resistors and capacitors high; faster rises fire it, as an ESD event does (DR12;
@@ -209,7 +221,8 @@ held, READY only beside the whole pattern, and the next wake right (`logic`, C3)
 Generated by docs/plots.py (`make plots`) from C4's two sign-off runs (wake-up, I/O, ESD at tt; program drop at
 every corner); each PNG names its run folder, its run, the tree it was drawn on and the run's date. The
 program-drop curve is the drawn core alone (its own budget of 180 mV drawn too); the whole macro adds nothing
-measurable at 3.2 mA (132.3 mV at sf against 132.4 mV for the core, C4).
+measurable at 3.2 mA (132.3 mV at sf against 132.4 mV for the core, C4). The I/O and ESD curves are the pad switch
+alone, as their tables.
 
 ![program drop against load current](prog_drop.png)
 
