@@ -92,7 +92,8 @@ Every figure names its run:
 - **C3**: CI (`bash .ci/run`) on a fresh clone of 59be286 with an empty HOME, 2026-12-24 05:32 to 06:12 UTC, with
   runs of mine beside it for part of the time: exit 2, padsw_core SIGNOFF PASS, runpadswitch SIGNOFF FAIL (pd at
   sf 52.0 uA, and the thin-oxide row's out_of_reach list, which takes record files); 40.3 minutes, 247 CPU
-  minutes. **C4**: the same on 344404c, 06:16 to 06:51 UTC (below): exit 0.
+  minutes. **C4**: the same on 344404c, 06:16 to 06:51 UTC (below): exit 0. **C5**: the same on fc48b8b, 19:03 to
+  20:18 UTC (below): exit 0.
 - **FL2**: `make flow` on 58dd855's tree, 2026-12-23 23:57 UTC (docs/flow.md). **SL1**: `signoff sim
   records/runpadswitch.toml chk_sae_load` at the five corners, 2026-12-23 23:30 UTC (SAE's load). **H2**: `signoff
   sim records/runpadswitch.toml chk_senselatch_hold_col --at tsk=-0.25e-9` at the five corners, 2026-12-24 00:15
@@ -301,3 +302,13 @@ C2 the run grew by 82 CPU minutes: `wake_vdd` (ten runs, each a short deck run, 
 2 us wake) and the slower decks of the larger 5 V latch and shifters. No 2-core machine was run: 231 CPU minutes on
 two cores is about 116 minutes if both stay busy, under CI's 120 but with little room; that is an estimate, and it
 stands open (`ci_two_core_time`).
+
+CI's whole run on the tree of the datasheet's correction, **C5**: `bash .ci/run` on a fresh clone of fc48b8b beside
+a link to the shared folder, with an empty HOME, 8 cores, 2026-12-24 19:02:50 to 20:17:45 UTC, nothing else of mine
+running: exit 0, 74.6 minutes wall and 484 CPU minutes (user and system, by /usr/bin/time over the whole run).
+padsw_core SIGNOFF PASS; runpadswitch SIGNOFF OPEN, 48 of 51 rows met (spec 49.8 minutes), the three thin-oxide rows
+on signoff/pending, 4 of 4 planted faults caught (21.0 minutes). Since C4 the simulated files changed in comments
+only, and each of the 51 rows' worst figures, read from the report, is C4's to the digits the datasheet and the
+README give; the same work took 2.1 times C4's CPU time on this machine. Where that time went (the machine or the
+decks) was not measured. At 484 CPU minutes a 2-core machine would need about 242 minutes, over CI's 120, and 74.6
+minutes on 8 cores is over the 45 the project keeps to (`ci_two_core_time`).
